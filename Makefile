@@ -1,0 +1,42 @@
+PDK ?= ihp-sg13g2
+export PDK
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM_HOME := $(abspath build/xschem-home)
+CONFIGS := $(wildcard signoff/*.toml)
+CELLS := bias ota1 ota2 cmfb int1_sw int2_sw comp clkgen
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+PYTHON ?= python3
+
+.PHONY: netlists sim test unit signoff pending clean
+
+netlists: $(NETLISTS)
+
+# xschem exits 0 on a missing symbol, so the subcircuit line is checked too
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+	@! grep -qi 'symbol not found\|^\*\* *error' $@ || { echo "broken netlist $@"; rm -f $@; exit 1; }
+
+sim: netlists
+	signoff sim signoff/papsd2.toml mod --corner typ
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+test: netlists unit signoff pending
+
+clean:
+	rm -rf build
