@@ -1,0 +1,67 @@
+whole modulator at 60 mV DC
+
+.include netlist/papsd2.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param tclk=1907.3486n
+.param nreset=4 nwarm=16 ncount=256
+.param tstart={nreset*tclk}
+.param tcount={(nreset+nwarm)*tclk}
+.param tstop={(nreset+nwarm+ncount)*tclk}
+.param vcm={vdd/2}
+.param vin=60m
+.csparam tclk={tclk}
+.csparam tcount={tcount}
+.csparam tstop={tstop}
+.csparam ncount={ncount}
+
+* supply and references, each through a source impedance with board decoupling
+vdd vdds 0 {vdd}
+rvdd vdds vdd 1
+vcm vcms 0 {vcm}
+rvcm vcms vcmb 50
+ccm vcmb 0 100n
+vrefp vrefps 0 {vcm+vref/2}
+rrefp vrefps vrefpb 50
+crefp vrefpb 0 100n
+vrefn vrefns 0 {vcm-vref/2}
+rrefn vrefns vrefnb 50
+crefn vrefnb 0 100n
+
+* input through 1 kOhm per side
+vinp vinps 0 {vcm+vin/2}
+rinp vinps vinp 1k
+vinn vinns 0 {vcm-vin/2}
+rinn vinns vinn 1k
+
+* clock and synchronous reset, 2 ns edges through 50 Ohm
+vclk clks 0 pulse(0 {vdd} 0 2n 2n {tclk/2-2n} {tclk})
+rclk clks clk 50
+vrst rsts 0 pwl(0 {vdd} {tstart} {vdd} {tstart+2n} 0)
+rrst rsts rst 50
+
+xdut vinp vinn vrefpb vrefnb vcmb clk rst dout vdd 0 papsd2
+
+* DOUT drives a kit buffer
+xload dout dout_load vdd 0 sg13g2_buf_1
+
+.save v(dout) v(vdds) v(vrefps) v(vrefns) v(vcms) i(vdd) i(vrefp) i(vrefn) i(vcm) v(xdut.w1p) v(xdut.w1n) v(xdut.w2p) v(xdut.w2n)
+
+.control
+set num_threads=1
+tran 2n {tstop} 0 10n
+* count in the middle of each P1, when DOUT is settled
+let first = tcount + tclk/4
+echo "$&first $&tclk $&ncount" > window.txt
+wrdata dout.txt v(dout)
+meas tran ivdd avg i(vdd) from=$&tcount to=$&tstop
+meas tran irefp avg i(vrefp) from=$&tcount to=$&tstop
+meas tran irefn avg i(vrefn) from=$&tcount to=$&tstop
+meas tran icm avg i(vcm) from=$&tcount to=$&tstop
+* supply power plus what the bench's reference and common-mode sources deliver
+let vsupply = v(vdds)[0]
+let pvdd = -ivdd*vsupply
+let pref = abs(irefp*v(vrefps)[0]) + abs(irefn*v(vrefns)[0]) + abs(icm*v(vcms)[0])
+echo "power_uw = $&((pvdd+pref)*1e6)"
+.endc
+.end

@@ -1,0 +1,9 @@
+* first integrator: CDS switch network, OTA1 and its CMFB
+* XP drives the inverting input, so OUTP closes the loop through CINT and the P1 X-OUT switch
+.subckt int1 VINP VINN VREFP VREFN VCM VCMI OUTP OUTN P1 P1B P1E P1EB P2 P2B P2E P2EB D DB RST
++ VBP VBPC VBN VBNC VDD VSS
+xsw VINP VINN VREFP VREFN VCM VCMI SP SN XP XN OUTP OUTN P1 P1B P1E P1EB P2 P2B P2E P2EB D DB RST
++ VDD VSS int1_sw
+xota XN XP OUTP OUTN CMC VBP VBPC VBN VBNC VDD VSS ota1
+xcmfb OUTP OUTN CMC VCM VBN P1 P1B P2 P2B VDD VSS cmfb
+.ends int1
