@@ -7,17 +7,18 @@ whole modulator at 60 mV DC
 .param nreset=4 nwarm=16 ncount=256
 .param tstart={nreset*tclk}
 .param tcount={(nreset+nwarm)*tclk}
-.param tstop={(nreset+nwarm+ncount)*tclk}
+.param tend={(nreset+nwarm+ncount)*tclk}
 .param vcm={vdd/2}
 .param vin=60m
 .csparam tclk={tclk}
 .csparam tcount={tcount}
-.csparam tstop={tstop}
+.csparam tend={tend}
 .csparam ncount={ncount}
 
 * supply and references, each through a source impedance with board decoupling
 vdd vdds 0 {vdd}
 rvdd vdds vdd 1
+cvdd vdd 0 100n
 vcm vcms 0 {vcm}
 rvcm vcms vcmb 50
 ccm vcmb 0 100n
@@ -49,19 +50,20 @@ xload dout dout_load vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-tran 2n {tstop} 0 10n
+tran 2n $&tend 0 10n
 * count in the middle of each P1, when DOUT is settled
 let first = tcount + tclk/4
 echo "$&first $&tclk $&ncount" > window.txt
 wrdata dout.txt v(dout)
-meas tran ivdd avg i(vdd) from=$&tcount to=$&tstop
-meas tran irefp avg i(vrefp) from=$&tcount to=$&tstop
-meas tran irefn avg i(vrefn) from=$&tcount to=$&tstop
-meas tran icm avg i(vcm) from=$&tcount to=$&tstop
+meas tran ivdd avg i(vdd) from=$&tcount to=$&tend
+meas tran irefp avg i(vrefp) from=$&tcount to=$&tend
+meas tran irefn avg i(vrefn) from=$&tcount to=$&tend
+meas tran icm avg i(vcm) from=$&tcount to=$&tend
 * supply power plus what the bench's reference and common-mode sources deliver
 let vsupply = v(vdds)[0]
 let pvdd = -ivdd*vsupply
 let pref = abs(irefp*v(vrefps)[0]) + abs(irefn*v(vrefns)[0]) + abs(icm*v(vcms)[0])
-echo "power_uw = $&((pvdd+pref)*1e6)"
+let power = (pvdd + pref)*1e6
+echo "power_uw = $&power"
 .endc
 .end

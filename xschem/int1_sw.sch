@@ -1,0 +1,231 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 -1000 0 0 {name=p1 lab=VINP}
+C {ipin.sym} -400 -980 0 0 {name=p2 lab=VINN}
+C {ipin.sym} -400 -960 0 0 {name=p3 lab=VREFP}
+C {ipin.sym} -400 -940 0 0 {name=p4 lab=VREFN}
+C {ipin.sym} -400 -920 0 0 {name=p5 lab=VCM}
+C {ipin.sym} -400 -900 0 0 {name=p6 lab=VCMI}
+C {iopin.sym} -400 -880 0 0 {name=p7 lab=SP}
+C {iopin.sym} -400 -860 0 0 {name=p8 lab=SN}
+C {iopin.sym} -400 -840 0 0 {name=p9 lab=XP}
+C {iopin.sym} -400 -820 0 0 {name=p10 lab=XN}
+C {iopin.sym} -400 -800 0 0 {name=p11 lab=OUTP}
+C {iopin.sym} -400 -780 0 0 {name=p12 lab=OUTN}
+C {ipin.sym} -400 -760 0 0 {name=p13 lab=P1}
+C {ipin.sym} -400 -740 0 0 {name=p14 lab=P1B}
+C {ipin.sym} -400 -720 0 0 {name=p15 lab=P1E}
+C {ipin.sym} -400 -700 0 0 {name=p16 lab=P1EB}
+C {ipin.sym} -400 -680 0 0 {name=p17 lab=P2}
+C {ipin.sym} -400 -660 0 0 {name=p18 lab=P2B}
+C {ipin.sym} -400 -640 0 0 {name=p19 lab=P2E}
+C {ipin.sym} -400 -620 0 0 {name=p20 lab=P2EB}
+C {ipin.sym} -400 -600 0 0 {name=p21 lab=D}
+C {ipin.sym} -400 -580 0 0 {name=p22 lab=DB}
+C {ipin.sym} -400 -560 0 0 {name=p23 lab=RST}
+C {iopin.sym} -400 -540 0 0 {name=p24 lab=VDD}
+C {iopin.sym} -400 -520 0 0 {name=p25 lab=VSS}
+T {positive half} 0 -760 0 0 0.4 0.4 {}
+T {input sampling gate, long l} 0 -700 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -600 0 0 {name=MINNP l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -630 0 1 {name=l1 lab=AP}
+C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=P1}
+C {lab_pin.sym} 20 -570 0 1 {name=l3 lab=VINP}
+C {lab_pin.sym} 20 -600 0 1 {name=l4 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 -600 0 0 {name=MINPP l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 240 -630 0 1 {name=l5 lab=VINP}
+C {lab_pin.sym} 200 -600 0 0 {name=l6 lab=P1B}
+C {lab_pin.sym} 240 -570 0 1 {name=l7 lab=AP}
+C {lab_pin.sym} 240 -600 0 1 {name=l8 lab=VDD}
+T {summing plate to vcmi, early} 440 -700 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 -600 0 0 {name=MSUMP l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 -630 0 1 {name=l9 lab=SP}
+C {lab_pin.sym} 420 -600 0 0 {name=l10 lab=P1E}
+C {lab_pin.sym} 460 -570 0 1 {name=l11 lab=VCMI}
+C {lab_pin.sym} 460 -600 0 1 {name=l12 lab=VSS}
+T {input plate to vcm} 660 -700 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 -600 0 0 {name=MAVP l=0.5u w=30u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 -630 0 1 {name=l13 lab=AP}
+C {lab_pin.sym} 640 -600 0 0 {name=l14 lab=P2}
+C {lab_pin.sym} 680 -570 0 1 {name=l15 lab=VCM}
+C {lab_pin.sym} 680 -600 0 1 {name=l16 lab=VSS}
+T {dac: vrefn when d, vrefp when db} 880 -700 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 -600 0 0 {name=MRNPP l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 -630 0 1 {name=l17 lab=RP}
+C {lab_pin.sym} 860 -600 0 0 {name=l18 lab=P1}
+C {lab_pin.sym} 900 -570 0 1 {name=l19 lab=RNP}
+C {lab_pin.sym} 900 -600 0 1 {name=l20 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -600 0 0 {name=MRNDP l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 -630 0 1 {name=l21 lab=RNP}
+C {lab_pin.sym} 1080 -600 0 0 {name=l22 lab=D}
+C {lab_pin.sym} 1120 -570 0 1 {name=l23 lab=VREFN}
+C {lab_pin.sym} 1120 -600 0 1 {name=l24 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -600 0 0 {name=MRPPP l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1340 -630 0 1 {name=l25 lab=RPP}
+C {lab_pin.sym} 1300 -600 0 0 {name=l26 lab=P1B}
+C {lab_pin.sym} 1340 -570 0 1 {name=l27 lab=RP}
+C {lab_pin.sym} 1340 -600 0 1 {name=l28 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -600 0 0 {name=MRPDP l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1560 -630 0 1 {name=l29 lab=VREFP}
+C {lab_pin.sym} 1520 -600 0 0 {name=l30 lab=D}
+C {lab_pin.sym} 1560 -570 0 1 {name=l31 lab=RPP}
+C {lab_pin.sym} 1560 -600 0 1 {name=l32 lab=VDD}
+T {reference plate to vcm} 1760 -700 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 -600 0 0 {name=MRVP l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 -630 0 1 {name=l33 lab=RP}
+C {lab_pin.sym} 1740 -600 0 0 {name=l34 lab=P2}
+C {lab_pin.sym} 1780 -570 0 1 {name=l35 lab=VCM}
+C {lab_pin.sym} 1780 -600 0 1 {name=l36 lab=VSS}
+T {x to out gate, long l} 1980 -700 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -600 0 0 {name=MXONP l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2000 -630 0 1 {name=l37 lab=XP}
+C {lab_pin.sym} 1960 -600 0 0 {name=l38 lab=P1}
+C {lab_pin.sym} 2000 -570 0 1 {name=l39 lab=OUTP}
+C {lab_pin.sym} 2000 -600 0 1 {name=l40 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -600 0 0 {name=MXOPP l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -630 0 1 {name=l41 lab=OUTP}
+C {lab_pin.sym} 2180 -600 0 0 {name=l42 lab=P1B}
+C {lab_pin.sym} 2220 -570 0 1 {name=l43 lab=XP}
+C {lab_pin.sym} 2220 -600 0 1 {name=l44 lab=VDD}
+T {cint to summing node, early} 2420 -700 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2420 -600 0 0 {name=MINTP l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2440 -630 0 1 {name=l45 lab=IP}
+C {lab_pin.sym} 2400 -600 0 0 {name=l46 lab=P2E}
+C {lab_pin.sym} 2440 -570 0 1 {name=l47 lab=SP}
+C {lab_pin.sym} 2440 -600 0 1 {name=l48 lab=VSS}
+T {reset across cint} 2640 -700 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 -600 0 0 {name=MRSTP l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2660 -630 0 1 {name=l49 lab=IP}
+C {lab_pin.sym} 2620 -600 0 0 {name=l50 lab=RST}
+C {lab_pin.sym} 2660 -570 0 1 {name=l51 lab=OUTP}
+C {lab_pin.sym} 2660 -600 0 1 {name=l52 lab=VSS}
+T {1 pf units} 0 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -320 0 0 {name=CSP[9:0] model=cap_cmim w=25.765u l=25.765u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -350 0 1 {name=l53 lab=SP}
+C {lab_pin.sym} 0 -290 0 1 {name=l54 lab=AP}
+C {sg13g2_pr/cap_cmim.sym} 220 -320 0 0 {name=CREFP[1:0] model=cap_cmim w=25.765u l=25.765u m=1 spiceprefix=X}
+C {lab_pin.sym} 220 -350 0 1 {name=l55 lab=SP}
+C {lab_pin.sym} 220 -290 0 1 {name=l56 lab=RP}
+C {sg13g2_pr/cap_cmim.sym} 440 -320 0 0 {name=CCDSP[4:0] model=cap_cmim w=25.765u l=25.765u m=1 spiceprefix=X}
+C {lab_pin.sym} 440 -350 0 1 {name=l57 lab=SP}
+C {lab_pin.sym} 440 -290 0 1 {name=l58 lab=XP}
+C {sg13g2_pr/cap_cmim.sym} 660 -320 0 0 {name=CINTP[9:0] model=cap_cmim w=25.765u l=25.765u m=1 spiceprefix=X}
+C {lab_pin.sym} 660 -350 0 1 {name=l59 lab=IP}
+C {lab_pin.sym} 660 -290 0 1 {name=l60 lab=OUTP}
+T {wire load estimate} 880 -420 0 0 0.3 0.3 {}
+C {capa.sym} 880 -320 0 0 {name=CWSP value=40f m=1}
+C {lab_pin.sym} 880 -350 0 1 {name=l61 lab=SP}
+C {lab_pin.sym} 880 -290 0 1 {name=l62 lab=VSS}
+C {capa.sym} 1100 -320 0 0 {name=CWXP value=20f m=1}
+C {lab_pin.sym} 1100 -350 0 1 {name=l63 lab=XP}
+C {lab_pin.sym} 1100 -290 0 1 {name=l64 lab=VSS}
+C {capa.sym} 1320 -320 0 0 {name=CWIP value=20f m=1}
+C {lab_pin.sym} 1320 -350 0 1 {name=l65 lab=IP}
+C {lab_pin.sym} 1320 -290 0 1 {name=l66 lab=VSS}
+C {capa.sym} 1540 -320 0 0 {name=CWOP value=50f m=1}
+C {lab_pin.sym} 1540 -350 0 1 {name=l67 lab=OUTP}
+C {lab_pin.sym} 1540 -290 0 1 {name=l68 lab=VSS}
+T {negative half} 0 -160 0 0 0.4 0.4 {}
+T {input sampling gate, long l} 0 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MINNN l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l101 lab=AN}
+C {lab_pin.sym} -20 0 0 0 {name=l102 lab=P1}
+C {lab_pin.sym} 20 30 0 1 {name=l103 lab=VINN}
+C {lab_pin.sym} 20 0 0 1 {name=l104 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 0 0 0 {name=MINPN l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 240 -30 0 1 {name=l105 lab=VINN}
+C {lab_pin.sym} 200 0 0 0 {name=l106 lab=P1B}
+C {lab_pin.sym} 240 30 0 1 {name=l107 lab=AN}
+C {lab_pin.sym} 240 0 0 1 {name=l108 lab=VDD}
+T {summing plate to vcmi, early} 440 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 0 0 0 {name=MSUMN l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 -30 0 1 {name=l109 lab=SN}
+C {lab_pin.sym} 420 0 0 0 {name=l110 lab=P1E}
+C {lab_pin.sym} 460 30 0 1 {name=l111 lab=VCMI}
+C {lab_pin.sym} 460 0 0 1 {name=l112 lab=VSS}
+T {input plate to vcm} 660 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 0 0 0 {name=MAVN l=0.5u w=30u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 -30 0 1 {name=l113 lab=AN}
+C {lab_pin.sym} 640 0 0 0 {name=l114 lab=P2}
+C {lab_pin.sym} 680 30 0 1 {name=l115 lab=VCM}
+C {lab_pin.sym} 680 0 0 1 {name=l116 lab=VSS}
+T {dac: vrefn when db, vrefp when d} 880 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 0 0 0 {name=MRNPN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 -30 0 1 {name=l117 lab=RN}
+C {lab_pin.sym} 860 0 0 0 {name=l118 lab=P1}
+C {lab_pin.sym} 900 30 0 1 {name=l119 lab=RNN}
+C {lab_pin.sym} 900 0 0 1 {name=l120 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=MRNDN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 -30 0 1 {name=l121 lab=RNN}
+C {lab_pin.sym} 1080 0 0 0 {name=l122 lab=DB}
+C {lab_pin.sym} 1120 30 0 1 {name=l123 lab=VREFN}
+C {lab_pin.sym} 1120 0 0 1 {name=l124 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 0 0 0 {name=MRPPN l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1340 -30 0 1 {name=l125 lab=RPN}
+C {lab_pin.sym} 1300 0 0 0 {name=l126 lab=P1B}
+C {lab_pin.sym} 1340 30 0 1 {name=l127 lab=RN}
+C {lab_pin.sym} 1340 0 0 1 {name=l128 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 0 0 0 {name=MRPDN l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1560 -30 0 1 {name=l129 lab=VREFP}
+C {lab_pin.sym} 1520 0 0 0 {name=l130 lab=DB}
+C {lab_pin.sym} 1560 30 0 1 {name=l131 lab=RPN}
+C {lab_pin.sym} 1560 0 0 1 {name=l132 lab=VDD}
+T {reference plate to vcm} 1760 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 0 0 0 {name=MRVN l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 -30 0 1 {name=l133 lab=RN}
+C {lab_pin.sym} 1740 0 0 0 {name=l134 lab=P2}
+C {lab_pin.sym} 1780 30 0 1 {name=l135 lab=VCM}
+C {lab_pin.sym} 1780 0 0 1 {name=l136 lab=VSS}
+T {x to out gate, long l} 1980 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 0 0 0 {name=MXONN l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2000 -30 0 1 {name=l137 lab=XN}
+C {lab_pin.sym} 1960 0 0 0 {name=l138 lab=P1}
+C {lab_pin.sym} 2000 30 0 1 {name=l139 lab=OUTN}
+C {lab_pin.sym} 2000 0 0 1 {name=l140 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=MXOPN l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -30 0 1 {name=l141 lab=OUTN}
+C {lab_pin.sym} 2180 0 0 0 {name=l142 lab=P1B}
+C {lab_pin.sym} 2220 30 0 1 {name=l143 lab=XN}
+C {lab_pin.sym} 2220 0 0 1 {name=l144 lab=VDD}
+T {cint to summing node, early} 2420 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2420 0 0 0 {name=MINTN l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2440 -30 0 1 {name=l145 lab=IN}
+C {lab_pin.sym} 2400 0 0 0 {name=l146 lab=P2E}
+C {lab_pin.sym} 2440 30 0 1 {name=l147 lab=SN}
+C {lab_pin.sym} 2440 0 0 1 {name=l148 lab=VSS}
+T {reset across cint} 2640 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 0 0 0 {name=MRSTN l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2660 -30 0 1 {name=l149 lab=IN}
+C {lab_pin.sym} 2620 0 0 0 {name=l150 lab=RST}
+C {lab_pin.sym} 2660 30 0 1 {name=l151 lab=OUTN}
+C {lab_pin.sym} 2660 0 0 1 {name=l152 lab=VSS}
+T {1 pf units} 0 180 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 280 0 0 {name=CSN[9:0] model=cap_cmim w=25.765u l=25.765u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 250 0 1 {name=l153 lab=SN}
+C {lab_pin.sym} 0 310 0 1 {name=l154 lab=AN}
+C {sg13g2_pr/cap_cmim.sym} 220 280 0 0 {name=CREFN[1:0] model=cap_cmim w=25.765u l=25.765u m=1 spiceprefix=X}
+C {lab_pin.sym} 220 250 0 1 {name=l155 lab=SN}
+C {lab_pin.sym} 220 310 0 1 {name=l156 lab=RN}
+C {sg13g2_pr/cap_cmim.sym} 440 280 0 0 {name=CCDSN[4:0] model=cap_cmim w=25.765u l=25.765u m=1 spiceprefix=X}
+C {lab_pin.sym} 440 250 0 1 {name=l157 lab=SN}
+C {lab_pin.sym} 440 310 0 1 {name=l158 lab=XN}
+C {sg13g2_pr/cap_cmim.sym} 660 280 0 0 {name=CINTN[9:0] model=cap_cmim w=25.765u l=25.765u m=1 spiceprefix=X}
+C {lab_pin.sym} 660 250 0 1 {name=l159 lab=IN}
+C {lab_pin.sym} 660 310 0 1 {name=l160 lab=OUTN}
+T {wire load estimate} 880 180 0 0 0.3 0.3 {}
+C {capa.sym} 880 280 0 0 {name=CWSN value=40f m=1}
+C {lab_pin.sym} 880 250 0 1 {name=l161 lab=SN}
+C {lab_pin.sym} 880 310 0 1 {name=l162 lab=VSS}
+C {capa.sym} 1100 280 0 0 {name=CWXN value=20f m=1}
+C {lab_pin.sym} 1100 250 0 1 {name=l163 lab=XN}
+C {lab_pin.sym} 1100 310 0 1 {name=l164 lab=VSS}
+C {capa.sym} 1320 280 0 0 {name=CWIN value=20f m=1}
+C {lab_pin.sym} 1320 250 0 1 {name=l165 lab=IN}
+C {lab_pin.sym} 1320 310 0 1 {name=l166 lab=VSS}
+C {capa.sym} 1540 280 0 0 {name=CWON value=50f m=1}
+C {lab_pin.sym} 1540 250 0 1 {name=l167 lab=OUTN}
+C {lab_pin.sym} 1540 310 0 1 {name=l168 lab=VSS}
