@@ -1,4 +1,68 @@
 Design notes
 ============
 
-Each note records a design failure met while building PAPSD2, its cause and its fix.
+Each note records a design failure met while building PAPSD2, with its cause and its fix.
+Runs are schematic-level ngspice runs of the benches named.
+
+Current mirrors off by up to 1.6 times
+--------------------------------------
+Cause: sg13_lv NMOS at low current density has a low output resistance (gds/Id about
+1 per volt at L = 1 um), so a diode at 0.26 V does not copy to a source at 0.8 V.
+Fix: NMOS current sources at L = 2 um, cascoded mirrors in the bias branches, and every
+source sized in whole units of its reference diode.
+
+CMFB output common mode 40 mV from VCM
+--------------------------------------
+Cause: the CMC-driven sinks carry the small difference between the top and tail currents,
+and a switched-capacitor CMFB settles with an error set by CMC - VBN.
+Fix: VBP is derived from a VBN unit and the top, tail and sink ratios are balanced
+(cmfb bench at typ: 2.7 mV for OTA1).
+
+Wide-swing cascode replica in triode
+------------------------------------
+Cause: in weak inversion the replica cascode of the wide-swing bias has no headroom.
+Fix: plain diode references, with VBNC and VBPC set by a resistor drop.
+
+Operating point of the AC benches railed
+----------------------------------------
+Cause: gate leakage of the off switches and of the input pair (about 1 nA) outweighs a
+1 TOhm hold, and a 1e12 H choke stopped the run with a time step too small.
+Fix: the AC and loop benches hold CMC, X and S through 1 TOhm to servo sources that
+track the transient's last value, add at most 1e-6 S, and refuse to print unless the
+parked phases are really at their parked levels.
+
+Parked phases silently ignored
+------------------------------
+Cause: when the DC operating point fails, ngspice falls back to a transient operating
+point, which takes a pulse source's value at time zero instead of the parked DC value.
+Fix: the decks set both the DC and the pulse values of each parked phase and check the
+phase levels before printing.
+
+Top PMOS of OTA1 out of saturation at slow_cold
+-----------------------------------------------
+Cause: VBPC sat too high for 1.08 V and -40 C (-13 to -21 mV saturation margin).
+Fix: the VBPC resistor was lengthened from 95 um to 130 um.
+
+Internal net merged with a port
+-------------------------------
+Cause: ngspice ignores case, so an internal net p1 of clkgen was the port P1.
+Fix: internal nets of clkgen were renamed.
+
+Early-opening delay out of its 5 to 10 ns window
+------------------------------------------------
+Cause: rhigh varies by about 25% over the corners and by -2300 ppm/K, which spread the
+early delay from 4.2 to 10.1 ns.
+Fix: rppd (10%, 170 ppm/K), which gives 6.2 to 9.1 ns over the four corners.
+
+Comparator hysteresis of 7.6 mV
+-------------------------------
+Cause: a NAND SR latch loaded the regenerative latch's outputs unequally, depending on
+the state it held.
+Fix: isolating inverters and a NOR SR latch (comp bench: below the 0.4 mV ramp step).
+
+Time step too small at the supply node
+--------------------------------------
+Cause: large bench decoupling capacitors (100 nF) on VDD, VCM and the references left the
+solver unable to recover after a step rejection, and several benches stopped with "time
+step too small" at those nodes.
+Fix: see the modulator bench note below.
