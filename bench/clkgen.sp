@@ -6,7 +6,11 @@ vdd vdd 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 0 2n 2n {tclk/2-2n} {tclk})
 rclk clks clk 50
 
-xdut clk p1 p1b p1e p1eb p2 p2b p2e p2eb lat vdd 0 clkgen
+* reset released after the first clock
+vrst rsts 0 pwl(0 {vdd} {tclk} {vdd} {tclk+2n} 0)
+rrst rsts rst 50
+
+xdut clk rst p1 p1b p1e p1eb p2 p2b p2e p2eb lat vdd 0 clkgen
 
 * phase lines as seen by both integrators and both cmfbs
 cp1 p1 0 2p
@@ -75,6 +79,15 @@ end
 
 meas tran iavg avg i(vdd) from=$&tb to=$&tc > /dev/null
 
+* the strobe must stay low through the clk-low half of the reset clock
+let latrst = -1
+let tr0 = 0.55*tclk
+let tr1 = 0.95*tclk
+meas tran latrst max v(lat) from=$&tr0 to=$&tr1 > /dev/null
+if latrst < 0
+  let okay = 0
+end
+
 * a failed meas keeps the old value, so each starts from an impossible one
 foreach name p1_off p1b_off p1e_off p1eb_off p2_on p2b_on p2e_on p2eb_on lat_on p2_off p2b_off p2e_off p2eb_off p1_on p1b_on p1e_on p1eb_on lat_off
   if $name < 0
@@ -116,7 +129,9 @@ if okay > 0
   end
   let edge_ns = 1e9*edge
   let iavg_ua = -1e6*iavg
+  let lat_reset_mv = 1e3*latrst
   echo "gap_ns = $&gap_ns"
+  echo "lat_reset_mv = $&lat_reset_mv"
   echo "early_ns_min = $&early_ns_min"
   echo "early_ns_max = $&early_ns_max"
   echo "rise_skew_ns = $&rise_skew_ns"

@@ -41,7 +41,7 @@ vdb dbs 0 pulse({vdd} 0 {tclk/2+25n} 2n 2n {tclk-2n} {2*tclk})
 rdb dbs db 50
 
 xbias vdd 0 vbp vbpc vbn vbnc vcmi bias
-xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb lat vdd 0 clkgen
+xclk clk rst p1 p1b p1e p1eb p2 p2b p2e p2eb lat vdd 0 clkgen
 xint1 vinp vinn vrefpb vrefnb vcmb vcmi w1p w1n p1 p1b p1e p1eb p2 p2b p2e p2eb d db rst
 + vbp vbpc vbn vbnc vdd 0 int1
 

@@ -51,7 +51,7 @@ vrst rsts 0 pwl(0 {vdd} {nreset*tclk} {vdd} {nreset*tclk+2n} 0)
 rrst rsts rst 50
 
 xbias vdd 0 vbp vbpc vbn vbnc vcmi bias
-xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb lat vdd 0 clkgen
+xclk clk rst p1 p1b p1e p1eb p2 p2b p2e p2eb lat vdd 0 clkgen
 xint1 vinp vinn vrefpb vrefnb vcmb vcmi w1p w1n p1 p1b p1e p1eb p2 p2b p2e p2eb d db rst
 + vbp vbpc vbn vbnc vdd 0 int1
 

@@ -30,7 +30,7 @@ rwp wps w1p 1k
 rwn wns w1n 1k
 
 xbias vdd 0 vbp vbpc vbn vbnc vcmi bias
-xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb lat vdd 0 clkgen
+xclk clk rst p1 p1b p1e p1eb p2 p2b p2e p2eb lat vdd 0 clkgen
 xint2 w1p w1n vrefp vrefn vcm vcmi w2p w2n p1 p1b p1e p1eb p2 p2b p2e p2eb d db rst
 + vbp vbpc vbn vbnc vdd 0 int2
 .include netlist/int2.spice

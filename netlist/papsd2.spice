@@ -3,7 +3,7 @@
 .include netlist/int2.spice
 .subckt papsd2 VINP VINN VREFP VREFN VCM CLK RST DOUT VDD VSS
 xbias VDD VSS VBP VBPC VBN VBNC VCMI bias
-xclk CLK P1 P1B P1E P1EB P2 P2B P2E P2EB LAT VDD VSS clkgen
+xclk CLK RST P1 P1B P1E P1EB P2 P2B P2E P2EB LAT VDD VSS clkgen
 xint1 VINP VINN VREFP VREFN VCM VCMI W1P W1N P1 P1B P1E P1EB P2 P2B P2E P2EB DOUT DB RST
 + VBP VBPC VBN VBNC VDD VSS int1
 xint2 W1P W1N VREFP VREFN VCM VCMI W2P W2N P1 P1B P1E P1EB P2 P2B P2E P2EB DOUT DB RST

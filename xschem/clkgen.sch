@@ -6,17 +6,18 @@ S {}
 E {}
 T {typed out by xschem/gen/clkgen.py; edit the script, not this file} -400 -480 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=CLK}
-C {opin.sym} -400 -380 0 0 {name=p2 lab=P1}
-C {opin.sym} -400 -360 0 0 {name=p3 lab=P1B}
-C {opin.sym} -400 -340 0 0 {name=p4 lab=P1E}
-C {opin.sym} -400 -320 0 0 {name=p5 lab=P1EB}
-C {opin.sym} -400 -300 0 0 {name=p6 lab=P2}
-C {opin.sym} -400 -280 0 0 {name=p7 lab=P2B}
-C {opin.sym} -400 -260 0 0 {name=p8 lab=P2E}
-C {opin.sym} -400 -240 0 0 {name=p9 lab=P2EB}
-C {opin.sym} -400 -220 0 0 {name=p10 lab=LAT}
-C {iopin.sym} -400 -200 0 0 {name=p11 lab=VDD}
-C {iopin.sym} -400 -180 0 0 {name=p12 lab=VSS}
+C {ipin.sym} -400 -380 0 0 {name=p2 lab=RST}
+C {opin.sym} -400 -360 0 0 {name=p3 lab=P1}
+C {opin.sym} -400 -340 0 0 {name=p4 lab=P1B}
+C {opin.sym} -400 -320 0 0 {name=p5 lab=P1E}
+C {opin.sym} -400 -300 0 0 {name=p6 lab=P1EB}
+C {opin.sym} -400 -280 0 0 {name=p7 lab=P2}
+C {opin.sym} -400 -260 0 0 {name=p8 lab=P2B}
+C {opin.sym} -400 -240 0 0 {name=p9 lab=P2E}
+C {opin.sym} -400 -220 0 0 {name=p10 lab=P2EB}
+C {opin.sym} -400 -200 0 0 {name=p11 lab=LAT}
+C {iopin.sym} -400 -180 0 0 {name=p12 lab=VDD}
+C {iopin.sym} -400 -160 0 0 {name=p13 lab=VSS}
 T {clock input} 0 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNCI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=clkb}
@@ -528,28 +529,98 @@ C {lab_pin.sym} 1140 2370 0 0 {name=l381 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1100 2400 0 0 {name=l382 sig_type=std_logic lab=gb2}
 C {lab_pin.sym} 1140 2430 0 0 {name=l383 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 1140 2400 0 0 {name=l384 sig_type=std_logic lab=VDD}
-T {latch strobe, follows phase 2 set} 0 2520 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MNIL1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2570 0 0 {name=l385 sig_type=std_logic lab=latb}
-C {lab_pin.sym} -20 2600 0 0 {name=l386 sig_type=std_logic lab=a2}
+T {latch strobe, from p1 fully open to clk rising, held low in reset} 0 2520 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MNIRS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2570 0 0 {name=l385 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} -20 2600 0 0 {name=l386 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 20 2630 0 0 {name=l387 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 2600 0 0 {name=l388 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 2600 0 0 {name=MPIL1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 2600 0 0 {name=MPIRS l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 2570 0 0 {name=l389 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 140 2600 0 0 {name=l390 sig_type=std_logic lab=a2}
-C {lab_pin.sym} 180 2630 0 0 {name=l391 sig_type=std_logic lab=latb}
+C {lab_pin.sym} 140 2600 0 0 {name=l390 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 180 2630 0 0 {name=l391 sig_type=std_logic lab=rstb}
 C {lab_pin.sym} 180 2600 0 0 {name=l392 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 2600 0 0 {name=MNIL2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 2570 0 0 {name=l393 sig_type=std_logic lab=LAT}
-C {lab_pin.sym} 300 2600 0 0 {name=l394 sig_type=std_logic lab=latb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 2600 0 0 {name=MNID1 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 2570 0 0 {name=l393 sig_type=std_logic lab=p1d1}
+C {lab_pin.sym} 300 2600 0 0 {name=l394 sig_type=std_logic lab=P1B}
 C {lab_pin.sym} 340 2630 0 0 {name=l395 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 340 2600 0 0 {name=l396 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 2600 0 0 {name=MPIL2 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 2600 0 0 {name=MPID1 l=2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 2570 0 0 {name=l397 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 460 2600 0 0 {name=l398 sig_type=std_logic lab=latb}
-C {lab_pin.sym} 500 2630 0 0 {name=l399 sig_type=std_logic lab=LAT}
+C {lab_pin.sym} 460 2600 0 0 {name=l398 sig_type=std_logic lab=P1B}
+C {lab_pin.sym} 500 2630 0 0 {name=l399 sig_type=std_logic lab=p1d1}
 C {lab_pin.sym} 500 2600 0 0 {name=l400 sig_type=std_logic lab=VDD}
-T {wire load estimate} 655 2640 0 0 0.2 0.2 {}
-C {capa.sym} 640 2600 0 0 {name=CWLAT m=1 value=10f device="wire load estimate"}
-C {lab_pin.sym} 640 2570 0 0 {name=l401 sig_type=std_logic lab=LAT}
-C {lab_pin.sym} 640 2630 0 0 {name=l402 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 2600 0 0 {name=MNID2 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 2570 0 0 {name=l401 sig_type=std_logic lab=p1d2}
+C {lab_pin.sym} 620 2600 0 0 {name=l402 sig_type=std_logic lab=p1d1}
+C {lab_pin.sym} 660 2630 0 0 {name=l403 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 660 2600 0 0 {name=l404 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2600 0 0 {name=MPID2 l=2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 2570 0 0 {name=l405 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 780 2600 0 0 {name=l406 sig_type=std_logic lab=p1d1}
+C {lab_pin.sym} 820 2630 0 0 {name=l407 sig_type=std_logic lab=p1d2}
+C {lab_pin.sym} 820 2600 0 0 {name=l408 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2600 0 0 {name=MNID3 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 2570 0 0 {name=l409 sig_type=std_logic lab=p1d3}
+C {lab_pin.sym} 940 2600 0 0 {name=l410 sig_type=std_logic lab=p1d2}
+C {lab_pin.sym} 980 2630 0 0 {name=l411 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 2600 0 0 {name=l412 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 2600 0 0 {name=MPID3 l=2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1140 2570 0 0 {name=l413 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1100 2600 0 0 {name=l414 sig_type=std_logic lab=p1d2}
+C {lab_pin.sym} 1140 2630 0 0 {name=l415 sig_type=std_logic lab=p1d3}
+C {lab_pin.sym} 1140 2600 0 0 {name=l416 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2600 0 0 {name=MNID4 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 2570 0 0 {name=l417 sig_type=std_logic lab=p1d4}
+C {lab_pin.sym} 1260 2600 0 0 {name=l418 sig_type=std_logic lab=p1d3}
+C {lab_pin.sym} 1300 2630 0 0 {name=l419 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1300 2600 0 0 {name=l420 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 2600 0 0 {name=MPID4 l=2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 2570 0 0 {name=l421 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 2600 0 0 {name=l422 sig_type=std_logic lab=p1d3}
+C {lab_pin.sym} 1460 2630 0 0 {name=l423 sig_type=std_logic lab=p1d4}
+C {lab_pin.sym} 1460 2600 0 0 {name=l424 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2600 0 0 {name=MNANL l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2570 0 0 {name=l425 sig_type=std_logic lab=latb}
+C {lab_pin.sym} 1580 2600 0 0 {name=l426 sig_type=std_logic lab=p1d4}
+C {lab_pin.sym} 1620 2630 0 0 {name=l427 sig_type=std_logic lab=nnl}
+C {lab_pin.sym} 1620 2600 0 0 {name=l428 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 2600 0 0 {name=MNBNL l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 2570 0 0 {name=l429 sig_type=std_logic lab=nnl}
+C {lab_pin.sym} 1740 2600 0 0 {name=l430 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 1780 2630 0 0 {name=l431 sig_type=std_logic lab=mnl}
+C {lab_pin.sym} 1780 2600 0 0 {name=l432 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 2600 0 0 {name=MNCNL l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 2570 0 0 {name=l433 sig_type=std_logic lab=mnl}
+C {lab_pin.sym} 1900 2600 0 0 {name=l434 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 1940 2630 0 0 {name=l435 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1940 2600 0 0 {name=l436 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 2600 0 0 {name=MPANL l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 2570 0 0 {name=l437 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2060 2600 0 0 {name=l438 sig_type=std_logic lab=p1d4}
+C {lab_pin.sym} 2100 2630 0 0 {name=l439 sig_type=std_logic lab=latb}
+C {lab_pin.sym} 2100 2600 0 0 {name=l440 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 2600 0 0 {name=MPBNL l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2260 2570 0 0 {name=l441 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2220 2600 0 0 {name=l442 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 2260 2630 0 0 {name=l443 sig_type=std_logic lab=latb}
+C {lab_pin.sym} 2260 2600 0 0 {name=l444 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2600 0 0 {name=MPCNL l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 2570 0 0 {name=l445 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2380 2600 0 0 {name=l446 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 2420 2630 0 0 {name=l447 sig_type=std_logic lab=latb}
+C {lab_pin.sym} 2420 2600 0 0 {name=l448 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 2600 0 0 {name=MNIL l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2580 2570 0 0 {name=l449 sig_type=std_logic lab=LAT}
+C {lab_pin.sym} 2540 2600 0 0 {name=l450 sig_type=std_logic lab=latb}
+C {lab_pin.sym} 2580 2630 0 0 {name=l451 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2580 2600 0 0 {name=l452 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2720 2600 0 0 {name=MPIL l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2740 2570 0 0 {name=l453 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2700 2600 0 0 {name=l454 sig_type=std_logic lab=latb}
+C {lab_pin.sym} 2740 2630 0 0 {name=l455 sig_type=std_logic lab=LAT}
+C {lab_pin.sym} 2740 2600 0 0 {name=l456 sig_type=std_logic lab=VDD}
+T {wire load estimate} 2895 2640 0 0 0.2 0.2 {}
+C {capa.sym} 2880 2600 0 0 {name=CWLAT m=1 value=10f device="wire load estimate"}
+C {lab_pin.sym} 2880 2570 0 0 {name=l457 sig_type=std_logic lab=LAT}
+C {lab_pin.sym} 2880 2630 0 0 {name=l458 sig_type=std_logic lab=VSS}

@@ -1,7 +1,7 @@
 from schematic import Schematic
 
 s = Schematic('clkgen')
-s.pins('CLK P1 P1B P1E P1EB P2 P2B P2E P2EB LAT VDD VSS', outputs='P1 P1B P1E P1EB P2 P2B P2E P2EB LAT')
+s.pins('CLK RST P1 P1B P1E P1EB P2 P2B P2E P2EB LAT VDD VSS', outputs='P1 P1B P1E P1EB P2 P2B P2E P2EB LAT')
 
 SMALL_N, SMALL_P = '0.3u', '0.8u'
 MIDDLE_N, MIDDLE_P = '1u', '2.5u'
@@ -60,8 +60,13 @@ for phase, other, clock in (('1', '2', 'clkb'), ('2', '1', 'clki')):
     s.inverter('IH' + phase, 'gb' + phase, 'f' + phase, SMALL_N, SMALL_P)
     s.row()
 
-s.text('latch strobe, follows phase 2 set')
-s.inverter('IL1', 'a2', 'latb', SMALL_N, SMALL_P)
-s.inverter('IL2', 'latb', 'LAT', '1u', '2.5u')
+s.text('latch strobe, from p1 fully open to clk rising, held low in reset')
+s.inverter('IRS', 'RST', 'rstb', SMALL_N, SMALL_P)
+s.inverter('ID1', 'P1B', 'p1d1', '0.3u', '0.6u', l='2u')
+s.inverter('ID2', 'p1d1', 'p1d2', '0.3u', '0.6u', l='2u')
+s.inverter('ID3', 'p1d2', 'p1d3', '0.3u', '0.6u', l='2u')
+s.inverter('ID4', 'p1d3', 'p1d4', '0.3u', '0.6u', l='2u')
+s.nand3('NL', 'p1d4', 'clkb', 'rstb', 'latb', '0.6u', '0.8u')
+s.inverter('IL', 'latb', 'LAT', '1u', '2.5u')
 s.wire_load('CWLAT', 'LAT', '10f')
 s.write()

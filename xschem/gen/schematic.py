@@ -87,6 +87,15 @@ class Schematic:
         self.pmos('MPA' + name, output, a, 'VDD', wp)
         self.pmos('MPB' + name, output, b, 'VDD', wp)
 
+    def nand3(self, name, a, b, c, output, wn, wp):
+        upper, lower = 'n' + name.lower(), 'm' + name.lower()
+        self.nmos('MNA' + name, output, a, upper, wn)
+        self.nmos('MNB' + name, upper, b, lower, wn)
+        self.nmos('MNC' + name, lower, c, 'VSS', wn)
+        self.pmos('MPA' + name, output, a, 'VDD', wp)
+        self.pmos('MPB' + name, output, b, 'VDD', wp)
+        self.pmos('MPC' + name, output, c, 'VDD', wp)
+
     def write(self):
         header = ['v {xschem version=3.4.5 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
         (XSCHEM / (self.cell + '.sch')).write_text('\n'.join(header + self.elements) + '\n')
