@@ -60,9 +60,63 @@ Cause: a NAND SR latch loaded the regenerative latch's outputs unequally, depend
 the state it held.
 Fix: isolating inverters and a NOR SR latch (comp bench: below the 0.4 mV ramp step).
 
-Time step too small at the supply node
---------------------------------------
-Cause: large bench decoupling capacitors (100 nF) on VDD, VCM and the references left the
-solver unable to recover after a step rejection, and several benches stopped with "time
-step too small" at those nodes.
-Fix: see the modulator bench note below.
+Whole-modulator transient stops with a time step too small
+----------------------------------------------------------
+The mod transient stopped at random clocks with "Timestep too small ... trouble with
+node vdd". With ngspice's debug output the Newton iterations of the operating point
+already show NaN at that node, so a device evaluation that returns NaN is the likely
+cause, but the device has not been found. Tolerances (reltol 1e-3 and 1e-4), trap and
+gear, gmin, tmax of 2 ns, itl4, rshunt and KLU did not remove the stop, nor did plain
+capacitors in place of cap_cmim's series resistor.
+
+Most stops at the typical corner fell within 0.2 ns of the instant where LAT, P2 and
+P2E rose together, while the comparator regenerated as the P2 switches closed. LAT now
+rises about 6 ns after P1 opens, in the non-overlap gap, so the comparator decides in a
+quiet interval and D has settled before P2 closes. A design reason stands behind this
+as well: P2's charge kick no longer reaches W2 while the latch is deciding. After the
+change the typical corner ran its 276 clocks (mod at typ: density 0.65234, power
+233 uW, schematic), and so did slow_hot, but slow_cold still stops at clock 7 and
+fast_hot at clock 245. The stop is open and listed in signoff/pending.
+
+CPU time of the benches
+-----------------------
+One run of each bench at the typical corner (``time signoff sim signoff/papsd2.toml
+BENCH --corner typ``, user plus system time of ngspice, one thread):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - CPU time
+   * - mod
+     - 26 min 18 s
+   * - int1_offset
+     - 46 s a sample (30 min 35 s for the 40 samples that signoff sim ran)
+   * - comp
+     - 69 s
+   * - int2_sign
+     - 61 s
+   * - int1_settle
+     - 44 s
+   * - ota1_loop
+     - 33 s
+   * - cmfb
+     - 25 s
+   * - noise
+     - 21 s
+   * - ota1_ac
+     - 17 s
+   * - ota2_loop
+     - 13 s
+   * - clkgen
+     - 13 s
+   * - bias
+     - 6 s
+   * - switch
+     - 2 s
+
+mod misses its budget of 10 core-minutes by a factor of 2.6 and int1_offset its 0.5
+core-minute a sample by 1.5. The clock generator alone costs 2.2 s a clock at slow_cold
+(400 us run), about 40% of the modulator's 5.7 s, because each phase edge passes
+through a chain of gates and two RC delays and every edge sets its own fine time
+steps (about 800 accepted points a clock). A shorter edge chain is the next step.

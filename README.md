@@ -30,7 +30,43 @@ input x is 0.5 + x / 0.4 V.
 
 ## Results
 
-RESULTS_TABLE
+Figures are from the schematic (no layout is drawn yet), from the sign-off run
+`signoff run signoff/papsd2.toml` of 2026-12-24 at the four corners of the specification.
+A dash means the corner is not judged for that row; "stop" means ngspice stopped before
+the figure was printed; "refused" means the bench's operating-point check printed no figure.
+
+| row | limit | typ | slow_cold | slow_hot | fast_hot | state |
+|---|---|---|---|---|---|---|
+| mod_typ, density error at 60 mV | <= 0.02 | 0.0023 | - | - | - | met |
+| mod_all, density error at 60 mV | <= 0.02 | 0.0023 | stop | 0.0016 | stop | open |
+| power (uW) | <= 250 | 233.4 | - | - | - | met |
+| ota1_gain (dB) | >= 60 | 61.0 | 65.3 | 55.8 | refused | open |
+| ota1_pm, P2 transfer / P1 unity gain (deg) | >= 60 | 102.8 / 92.0 | 98.7 / 92.6 | 103.3 / 94.0 | refused | open |
+| ota2_pm, P1 transfer / P2 hold (deg) | >= 60 | 100.0 / 103.9 | 109.8 / 100.7 | 106.3 / 102.0 | refused | open |
+| int1_settle (ns) | <= 954 | 754.9 | 827.9 | 1033.6 | 776.1 | open |
+| int1_offset, abs(mean) + 3 sigma over 40 seeds (mV) | <= 2 | - | 0.50 (34 of 40 ran) | 0.17 | - | open |
+| cm_settle (mV) | <= 20 | 2.7 | 5.8 | 2.5 | 3.0 | met |
+| bias_start (us) | <= 50 | 0 | 0 | 0 | 0 | met |
+| noise, estimate (uVrms, stretch) | <= 15 | 5.8 | 5.0 | 6.5 | refused | met where printed |
+| sndr, agree, sinc3 rows | | | | | | not built |
+
+Project rows (same run, schematic):
+
+| row | limit | worst figure | corner |
+|---|---|---|---|
+| phase_gap (ns) | >= 10 | 12.4 | fast_hot |
+| early_open_min / early_open_max (ns) | 5 to 10 | 6.17 / 9.12 | fast_hot / slow_hot |
+| latch_after_p1 / latch_before_p1 (ns) | >= 0 | 5.9 / 19.1 | fast_hot |
+| comp_decide (ns) | <= 500 | 2.29 | slow_cold |
+| comp_offset / comp_hysteresis (mV) | +-30 / +-5 | 1 / -1.6 | fast_hot |
+| int1_settle_margin (ns) | >= 0 | -107.0 | slow_hot (open) |
+| int2_dac_step (V) | -0.2625 to -0.2375 | -0.2483 | fast_hot |
+| int2_input_gain | 0.475 to 0.525 | 0.4976 | fast_hot |
+| cs_path_ron (kOhm) | <= 2.5 | 1.62 | slow_cold |
+| xout_ron (kOhm) | <= 5 | 1.14 | slow_cold |
+
+Every open row and every part not built yet is listed with its reason in
+signoff/pending.
 
 ## Use
 
