@@ -60,28 +60,69 @@ Cause: a NAND SR latch loaded the regenerative latch's outputs unequally, depend
 the state it held.
 Fix: isolating inverters and a NOR SR latch (comp bench: below the 0.4 mV ramp step).
 
+OTA1 cascodes out of saturation at fast_hot
+-------------------------------------------
+Cause: VBPC is one resistor drop and one diode below VDD, and the drop grows with the
+bias current, which is 5.1 uA at fast_hot against 2.5 uA at typ. The 130 um resistor
+chosen for slow_cold leaves the PMOS cascodes XM6 and XM7 14 to 18 mV in triode at
+1.32 V, so ota1_ac, ota1_loop and noise refuse the operating point there, and OTA2
+misses its common mode by 19.8 mV. Fix: open. VBPC needs a reference that follows the
+cascode's own saturation voltage instead of a fixed resistor. The rows stand in
+signoff/pending.
+
+int1 settling and OTA1 gain at slow_hot
+---------------------------------------
+Cause: at 85 C on the slow process OTA1 has 55.8 dB of gain (60 required) and 6.1 MHz of
+gain-bandwidth, and int1 takes 1033.6 ns to settle to 0.1% against 954 ns, 107 ns after
+int2's sample has opened. Fix: open, with the corners in the next step. OTA1 needs more
+gain at 85 C and a faster transfer (more tail current or less load on OUT).
+
 Whole-modulator transient stops with a time step too small
 ----------------------------------------------------------
 The mod transient stopped at random clocks with "Timestep too small ... trouble with
-node vdd". With ngspice's debug output the Newton iterations of the operating point
-already show NaN at that node, so a device evaluation that returns NaN is the likely
-cause, but the device has not been found. Tolerances (reltol 1e-3 and 1e-4), trap and
-gear, gmin, tmax of 2 ns, itl4, rshunt and KLU did not remove the stop, nor did plain
-capacitors in place of cap_cmim's series resistor.
+node vdd", as did 6 of the 40 int1_offset samples at slow_cold.
 
-Most stops at the typical corner fell within 0.2 ns of the instant where LAT, P2 and
-P2E rose together, while the comparator regenerated as the P2 switches closed. LAT now
-rises about 6 ns after P1 opens, in the non-overlap gap, so the comparator decides in a
-quiet interval and D has settled before P2 closes. A design reason stands behind this
-as well: P2's charge kick no longer reaches W2 while the latch is deciding. After the
-change the typical corner ran its 276 clocks (mod at typ: density 0.65234, power
-233 uW, schematic), and so did slow_hot, but slow_cold still stops at clock 7 and
-fast_hot at clock 245. The stop is open and listed in signoff/pending.
+Cause: Newton diverges across a logic flip. At slow_cold the last good point lay where
+clkgen's RC-delayed node crossed the trip point of its long-L inverter, and the gate
+chain behind it flipped inside one 1.77 ns step. The sg13_lv devices are PSP103 loaded
+through OSDI, which has no voltage limiting, so the iterates grew from 3.9 kV to
+2.5e10 V in six iterations. PSP103 returns NaN beyond a junction forward bias of about
+1e7 V. ngspice starts each shorter retry from the last iterate rather than from the last
+accepted point, so once the vector holds NaN every retry fails and the step shrinks to
+1.25e-20 s. The node named in the message is only the first equation that the NaN test
+reaches. Tolerances (reltol 1e-3 and 1e-4), trap and gear, gmin, itl4, rshunt and KLU
+leave this unchanged. A global maximum step of 0.5 ns cures it but costs 3.3 times the
+CPU time.
+
+Fix: the mod and int1_offset benches place breakpoints every 1 ns for the 42 ns after
+each clock edge, where every logic chain of the modulator switches. After a breakpoint
+ngspice restarts at a tenth of the interval with first-order integration, so no step
+across a flip exceeds about 0.4 ns, while the rest of each half period keeps its long
+steps. A 60-clock slow_cold run that had stopped at clock 7 then completed, at about
+15% more time points, and mod ran its 276 clocks at all four corners (density error
+0.0016 to 0.0055, ``signoff sim signoff/papsd2.toml mod``, schematic).
+
+LAT was also moved. It rose within 0.2 ns of P2 and P2E, so the comparator regenerated
+while the P2 switches closed and kicked W2. It now rises about 6 ns after P1 opens, in the
+non-overlap gap, and D has settled before P2 closes.
+
+int1_offset depends on its starting point
+-----------------------------------------
+At slow_cold no seed has a DC operating point, and ngspice falls back to a transient
+operating point (100 ns steps over 10 us by default). For two seeds (9 and 28) that
+fallback stopped with the same NaN as above, and the other 38 read 0.37 to 0.47 mV.
+The bench now sets the fallback to 1 ns steps over 20 us. All 40 seeds then run and
+read -0.064 to +0.042 mV (int1_offset at slow_cold, schematic, 3 sigma figure 0.098 mV).
+The earlier figure was therefore mostly drift from a start that had not settled, which
+the first reading, one clock after RST, did not remove. A bench that settles for
+longer before it counts would not depend on the start, but its CPU budget does not
+allow that yet.
 
 CPU time of the benches
 -----------------------
 One run of each bench at the typical corner (``time signoff sim signoff/papsd2.toml
-BENCH --corner typ``, user plus system time of ngspice, one thread):
+BENCH --corner typ``, user plus system time of ngspice, one thread). mod and int1_offset
+were timed again after their breakpoints were added, in the runs named in the table:
 
 .. list-table::
    :header-rows: 1
@@ -89,9 +130,11 @@ BENCH --corner typ``, user plus system time of ngspice, one thread):
    * - bench
      - CPU time
    * - mod
-     - 26 min 18 s
+     - about 28 min a run (111 min 49 s for the four corners of ``signoff sim ... mod``;
+       26 min 18 s at typ before the breakpoints)
    * - int1_offset
-     - 46 s a sample (30 min 35 s for the 40 samples that signoff sim ran)
+     - 93 s a sample (62 min 20 s for the 40 slow_cold samples; 46 s at typ before the
+       breakpoints)
    * - comp
      - 69 s
    * - int2_sign
@@ -115,8 +158,9 @@ BENCH --corner typ``, user plus system time of ngspice, one thread):
    * - switch
      - 2 s
 
-mod misses its budget of 10 core-minutes by a factor of 2.6 and int1_offset its 0.5
-core-minute a sample by 1.5. The clock generator alone costs 2.2 s a clock at slow_cold
+mod misses its budget of 10 core-minutes by a factor of 2.8 and int1_offset its 0.5
+core-minute a sample by 3.1, and a whole CI run took 37 minutes before the breakpoints
+against an aim of 30. The clock generator alone costs 2.2 s a clock at slow_cold
 (400 us run), about 40% of the modulator's 5.7 s, because each phase edge passes
 through a chain of gates and two RC delays and every edge sets its own fine time
 steps (about 800 accepted points a clock). A shorter edge chain is the next step.

@@ -19,7 +19,7 @@ The status is that of the sign-off run of 2026-12-24 on the schematic
      - At 1.08 V and -40 C a transmission gate at VDD/2 is nearly off, so the CS path reaches tens of kOhm and int1 neither settles nor converts.
      - serious
      - S-side plates sit at VCMI with short NMOS switches. Plates at VCM, VIN and OUT use transmission gates of long-L devices, sized for the 2.5 kOhm CS-path and 5 kOhm X-OUT budgets.
-     - switch bench, ron_kohm of each switch over its node range, rows cs_path_ron and xout_ron at every corner. Met at every corner: CS path 1.62 kOhm and X-OUT 1.14 kOhm at slow_cold. int1_settle at slow_cold is met (827.9 ns); mod at slow_cold stops in ngspice (open).
+     - switch bench, ron_kohm of each switch over its node range, rows cs_path_ron and xout_ron at every corner. Met at every corner: CS path 1.62 kOhm and X-OUT 1.14 kOhm at slow_cold. int1_settle at slow_cold is met (827.9 ns), and mod at slow_cold converts within 0.0016 (signoff sim of mod, all corners).
    * - R2
      - OTA1's input sits at VCM, not VCMI, because X follows OUT in P1. A PMOS pair would starve its tail.
      - serious
@@ -59,12 +59,12 @@ The status is that of the sign-off run of 2026-12-24 on the schematic
      - Whole-modulator runs exceed CI's time.
      - serious
      - TMAX 10 ns, no supply ramp in mod, RST then 16 warm-up clocks, .save of the nodes read only.
-     - CPU time of one run of every bench at typ is recorded in the design notes. mod takes 26 CPU minutes at typ against 10, int1_offset 46 s a sample against 30 s: not met, with the reason in the design notes.
+     - CPU time of one run of every bench at typ is recorded in the design notes. mod takes about 28 CPU minutes a run against 10, int1_offset 93 s a sample against 30 s: not met, with the reason in the design notes.
    * - R10
      - int2's sample closes when P2E opens, before the 954 ns of the settling row.
      - minor
      - int1_settle also prints margin_ns to int2's sample opening.
-     - Project row int1_settle_margin (at least 0 ns) at every corner. Met at every corner: CS path 1.62 kOhm and X-OUT 1.14 kOhm at slow_cold. int1_settle at slow_cold is met (827.9 ns); mod at slow_cold stops in ngspice (open).0
+     - Project row int1_settle_margin (at least 0 ns) at every corner. Met at every corner: CS path 1.62 kOhm and X-OUT 1.14 kOhm at slow_cold. int1_settle at slow_cold is met (827.9 ns), and mod at slow_cold converts within 0.0016 (signoff sim of mod, all corners).0
    * - R11
      - The sinc3 output coding contradicted itself.
      - minor

@@ -30,21 +30,24 @@ input x is 0.5 + x / 0.4 V.
 
 ## Results
 
-Figures are from the schematic (no layout is drawn yet), from the sign-off run
-`signoff run signoff/papsd2.toml` of 2026-12-24 at the four corners of the specification.
-A dash means the corner is not judged for that row; "stop" means ngspice stopped before
-the figure was printed; "refused" means the bench's operating-point check printed no figure.
+Figures are from the schematic (no layout is drawn yet), at the four corners of the
+specification. The mod and int1_offset rows come from `signoff sim signoff/papsd2.toml mod`
+and `signoff sim signoff/papsd2.toml int1_offset --corner slow_cold` (and `slow_hot`) of
+2026-12-24, the others from the sign-off run `signoff run signoff/papsd2.toml` of the
+same day.
+A dash means the corner is not judged for that row; "refused" means the bench's
+operating-point check printed no figure.
 
 | row | limit | typ | slow_cold | slow_hot | fast_hot | state |
 |---|---|---|---|---|---|---|
 | mod_typ, density error at 60 mV | <= 0.02 | 0.0023 | - | - | - | met |
-| mod_all, density error at 60 mV | <= 0.02 | 0.0023 | stop | 0.0016 | stop | open |
+| mod_all, density error at 60 mV | <= 0.02 | 0.0023 | 0.0016 | 0.0016 | 0.0055 | met |
 | power (uW) | <= 250 | 233.4 | - | - | - | met |
 | ota1_gain (dB) | >= 60 | 61.0 | 65.3 | 55.8 | refused | open |
 | ota1_pm, P2 transfer / P1 unity gain (deg) | >= 60 | 102.8 / 92.0 | 98.7 / 92.6 | 103.3 / 94.0 | refused | open |
 | ota2_pm, P1 transfer / P2 hold (deg) | >= 60 | 100.0 / 103.9 | 109.8 / 100.7 | 106.3 / 102.0 | refused | open |
 | int1_settle (ns) | <= 954 | 754.9 | 827.9 | 1033.6 | 776.1 | open |
-| int1_offset, abs(mean) + 3 sigma over 40 seeds (mV) | <= 2 | - | 0.50 (34 of 40 ran) | 0.17 | - | open |
+| int1_offset, abs(mean) + 3 sigma over 40 seeds (mV) | <= 2 | - | 0.10 | 0.17 | - | met |
 | cm_settle (mV) | <= 20 | 2.7 | 5.8 | 2.5 | 3.0 | met |
 | bias_start (us) | <= 50 | 0 | 0 | 0 | 0 | met |
 | noise, estimate (uVrms, stretch) | <= 15 | 5.8 | 5.0 | 6.5 | refused | met where printed |
