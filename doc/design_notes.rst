@@ -164,6 +164,6 @@ against an aim of 30. The clock generator alone costs 2.2 s a clock at slow_cold
 (400 us run), about 40% of the modulator's 5.7 s, because each phase edge passes
 through a chain of gates and two RC delays and every edge sets its own fine time
 steps (about 800 accepted points a clock). A shorter edge chain is the next step.
-A mod run with reltol 1e-3 instead of 1e-4 took about half the time, but it stopped
-with the same NaN at 476 us at slow_hot even with the breakpoints, so the benches keep
-1e-4.
+A mod run with reltol 1e-3 instead of 1e-4 went a little under twice as fast, but at
+slow_hot it stopped with "time step too small" at 476 us even with the breakpoints, so
+the benches keep 1e-4.
