@@ -10,7 +10,7 @@ PYTHON ?= python3
 
 .PHONY: netlists sim test unit signoff pending clean
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/int1_cell.spice
 
 # xschem exits 0 on a missing symbol, so the subcircuit line is checked too
 build/netlist/%.spice: xschem/%.sch
@@ -20,6 +20,10 @@ build/netlist/%.spice: xschem/%.sch
 	  -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 	@! grep -qi 'symbol not found\|^\*\* *error' $@ || { echo "broken netlist $@"; rm -f $@; exit 1; }
+
+# int1 as one cell with its three leaves, for its own configuration
+build/netlist/int1_cell.spice: netlist/int1.spice build/netlist/ota1.spice build/netlist/int1_sw.spice build/netlist/cmfb.spice
+	cat build/netlist/ota1.spice build/netlist/int1_sw.spice build/netlist/cmfb.spice netlist/int1.spice > $@
 
 sim: netlists
 	signoff sim signoff/papsd2.toml mod --corner typ
