@@ -8,7 +8,7 @@ CELLS := bias ota1 ota2 cmfb int1_sw int2_sw comp clkgen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: netlists sim test unit signoff pending clean
+.PHONY: netlists sim test unit signoff pending crossings clean
 
 netlists: $(NETLISTS) build/netlist/int1_cell.spice
 
@@ -27,6 +27,13 @@ build/netlist/int1_cell.spice: netlist/int1.spice build/netlist/ota1.spice build
 
 sim: netlists
 	signoff sim signoff/papsd2.toml mod --corner typ
+
+# each block's shortest bench at the crossings of the supply, temperature and passive ranges
+CROSSINGS := slow_cold,fast_hot_low,slow_bcs_cold,slow_bcs_hot,fast_wcs_hot,fast_wcs_cold
+CROSSING_BENCHES := bias ota1_ac ota2_loop cmfb switch int2_sign comp clkgen int1_settle
+
+crossings: netlists
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings
 
 unit:
 	$(PYTHON) -m pytest -q tests
