@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by xschem/gen/cmfb.py; edit the script, not this file} -400 -480 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=OUTP}
 C {ipin.sym} -400 -380 0 0 {name=p2 lab=OUTN}
 C {opin.sym} -400 -360 0 0 {name=p3 lab=CMC}
@@ -96,3 +95,13 @@ T {wire load estimate} 15 840 0 0 0.2 0.2 {}
 C {capa.sym} 0 800 0 0 {name=CW1 m=1 value=10f device="wire load estimate"}
 C {lab_pin.sym} 0 770 0 0 {name=l57 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 0 830 0 0 {name=l58 sig_type=std_logic lab=VSS}
+T {sense, 0.5 pf per side: cmc follows the output cm
+against the sink gates, small load on out; no dc current} -20 50 0 0 0.2 0.2 {}
+T {refresh, 0.25 pf per side: half the sense, so a cm
+error is removed over a few clocks with a small kick; no dc current} -20 250 0 0 0.2 0.2 {}
+T {minimum tg: moves 0.25 pf within a phase,
+both halves for out over its range; no dc current} -20 450 0 0 0.2 0.2 {}
+T {nmos alone: cmc sits near vbn,
+far below mid-rail; no dc current} 620 450 0 0 0.2 0.2 {}
+T {minimum tg at vcm; no dc current} -20 650 0 0 0.2 0.2 {}
+T {nmos alone at vbcm (vbn); no dc current} 620 650 0 0 0.2 0.2 {}
