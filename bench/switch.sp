@@ -58,8 +58,10 @@ iap 0 xdut.ap 5u
 ian 0 xdut.an 5u
 irp 0 xdut.rp 5u
 irn 0 xdut.rn 5u
-iip 0 xdut.ip 5u
-iin 0 xdut.in 5u
+iip 0 xdut.ip 0
+iin 0 xdut.in 0
+ijp 0 xdut.jp 0
+ijn 0 xdut.jn 0
 isp 0 sp 5u
 isn 0 sn 5u
 ixp 0 xp 5u
@@ -125,10 +127,15 @@ let ron = vecmax((v(xdut.rn) - v(vrefn))/5u/1k)
 echo "switch rn to vrefn, d low"
 echo "ron_kohm = $&ron"
 
-* transfer phase
+* transfer phase, out over the w1 peak of vcm +-0.33 V
 alter vk1 dc = 0
 alter vk2 dc = 1
 alter vkrst dc = 0
+alter vkout dc = 1.1
+alter iip dc = 5u
+alter iin dc = 5u
+alter ijp dc = 5u
+alter ijn dc = 5u
 alter rsump = 1
 alter rsumn = 1
 alter rxp = 1
@@ -152,22 +159,41 @@ echo "ron_kohm = $&ron"
 let ron = vecmax((v(xdut.in) - v(sn))/5u/1k)
 echo "switch in to sn, sn 0.25 to 0.35 V"
 echo "ron_kohm = $&ron"
+let jout_p = (v(xdut.jp) - v(outp))/5u/1k
+let jout_n = (v(xdut.jn) - v(outn))/5u/1k
+let jout_worst = vecmax(jout_p)
+let other = vecmax(jout_n)
+if other > jout_worst
+  let jout_worst = other
+end
+let ron = vecmax(jout_p)
+echo "switch jp to outp, out vcm +-0.33 V"
+echo "ron_kohm = $&ron"
+let ron = vecmax(jout_n)
+echo "switch jn to outn, out vcm +-0.33 V"
+echo "ron_kohm = $&ron"
+echo "jout_kohm = $&jout_worst"
 
-* reset, sampling phase holds the other plates
-alter vk1 dc = 1
-alter vk2 dc = 0
+* reset in the transfer phase: the reset switch and the output switch in series,
+* with the summing and x nodes left floating so the test current takes that path
 alter vkrst dc = 1
 alter vkout dc = 0
 alter rsump = 1e12
 alter rsumn = 1e12
 alter rxp = 1e12
 alter rxn = 1e12
+alter isp dc = 0
+alter isn dc = 0
+alter ixp dc = 0
+alter ixn dc = 0
+alter ijp dc = 0
+alter ijn dc = 0
 dc vsweep -1 1 0.1
 let ron = vecmax((v(xdut.ip) - v(outp))/5u/1k)
-echo "switch ip to outp, out 0.3 V to vcm"
+echo "switch ip to outp through reset and output switches, out 0.3 V to vcm"
 echo "ron_kohm = $&ron"
 let ron = vecmax((v(xdut.in) - v(outn))/5u/1k)
-echo "switch in to outn, out 0.3 V to vcm"
+echo "switch in to outn through reset and output switches, out 0.3 V to vcm"
 echo "ron_kohm = $&ron"
 .endc
 .end

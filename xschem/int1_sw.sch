@@ -97,11 +97,11 @@ C {lab_pin.sym} 2440 -630 0 1 {name=l45 lab=IP}
 C {lab_pin.sym} 2400 -600 0 0 {name=l46 lab=P2E}
 C {lab_pin.sym} 2440 -570 0 1 {name=l47 lab=SP}
 C {lab_pin.sym} 2440 -600 0 1 {name=l48 lab=VSS}
-T {reset across cint} 2640 -700 0 0 0.3 0.3 {}
+T {reset across cint plates} 2640 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2640 -600 0 0 {name=MRSTP l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2660 -630 0 1 {name=l49 lab=IP}
 C {lab_pin.sym} 2620 -600 0 0 {name=l50 lab=RST}
-C {lab_pin.sym} 2660 -570 0 1 {name=l51 lab=OUTP}
+C {lab_pin.sym} 2660 -570 0 1 {name=l51 lab=JP}
 C {lab_pin.sym} 2660 -600 0 1 {name=l52 lab=VSS}
 T {1 pf units} 0 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -320 0 0 {name=CSP[9:0] model=cap_cmim w=25.765u l=25.765u m=1 spiceprefix=X}
@@ -115,7 +115,7 @@ C {lab_pin.sym} 440 -350 0 1 {name=l57 lab=SP}
 C {lab_pin.sym} 440 -290 0 1 {name=l58 lab=XP}
 C {sg13g2_pr/cap_cmim.sym} 660 -320 0 0 {name=CINTP[9:0] model=cap_cmim w=25.765u l=25.765u m=1 spiceprefix=X}
 C {lab_pin.sym} 660 -350 0 1 {name=l59 lab=IP}
-C {lab_pin.sym} 660 -290 0 1 {name=l60 lab=OUTP}
+C {lab_pin.sym} 660 -290 0 1 {name=l60 lab=JP}
 T {wire load estimate} 880 -420 0 0 0.3 0.3 {}
 C {capa.sym} 880 -320 0 0 {name=CWSP value=40f m=1}
 C {lab_pin.sym} 880 -350 0 1 {name=l61 lab=SP}
@@ -129,6 +129,23 @@ C {lab_pin.sym} 1320 -290 0 1 {name=l66 lab=VSS}
 C {capa.sym} 1540 -320 0 0 {name=CWOP value=50f m=1}
 C {lab_pin.sym} 1540 -350 0 1 {name=l67 lab=OUTP}
 C {lab_pin.sym} 1540 -290 0 1 {name=l68 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1980 -320 0 0 {name=CJP model=cap_cmim w=25.765u l=25.765u m=1 spiceprefix=X}
+C {lab_pin.sym} 1980 -350 0 1 {name=l80 lab=JP}
+C {lab_pin.sym} 1980 -290 0 1 {name=l81 lab=VSS}
+C {capa.sym} 1760 -320 0 0 {name=CWJP value=20f m=1}
+C {lab_pin.sym} 1760 -350 0 1 {name=l78 lab=JP}
+C {lab_pin.sym} 1760 -290 0 1 {name=l79 lab=VSS}
+T {cint output plate to out in p2} 2860 -700 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2860 -600 0 0 {name=MONNP l=0.5u w=36u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2880 -630 0 1 {name=l70 lab=JP}
+C {lab_pin.sym} 2840 -600 0 0 {name=l71 lab=P2}
+C {lab_pin.sym} 2880 -570 0 1 {name=l72 lab=OUTP}
+C {lab_pin.sym} 2880 -600 0 1 {name=l73 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3080 -600 0 0 {name=MONPP l=0.5u w=36u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3100 -630 0 1 {name=l74 lab=OUTP}
+C {lab_pin.sym} 3060 -600 0 0 {name=l75 lab=P2B}
+C {lab_pin.sym} 3100 -570 0 1 {name=l76 lab=JP}
+C {lab_pin.sym} 3100 -600 0 1 {name=l77 lab=VDD}
 T {negative half} 0 -160 0 0 0.4 0.4 {}
 T {input sampling gate, long l} 0 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MINNN l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -197,11 +214,11 @@ C {lab_pin.sym} 2440 -30 0 1 {name=l145 lab=IN}
 C {lab_pin.sym} 2400 0 0 0 {name=l146 lab=P2E}
 C {lab_pin.sym} 2440 30 0 1 {name=l147 lab=SN}
 C {lab_pin.sym} 2440 0 0 1 {name=l148 lab=VSS}
-T {reset across cint} 2640 -100 0 0 0.3 0.3 {}
+T {reset across cint plates} 2640 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2640 0 0 0 {name=MRSTN l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2660 -30 0 1 {name=l149 lab=IN}
 C {lab_pin.sym} 2620 0 0 0 {name=l150 lab=RST}
-C {lab_pin.sym} 2660 30 0 1 {name=l151 lab=OUTN}
+C {lab_pin.sym} 2660 30 0 1 {name=l151 lab=JN}
 C {lab_pin.sym} 2660 0 0 1 {name=l152 lab=VSS}
 T {1 pf units} 0 180 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 280 0 0 {name=CSN[9:0] model=cap_cmim w=25.765u l=25.765u m=1 spiceprefix=X}
@@ -215,7 +232,7 @@ C {lab_pin.sym} 440 250 0 1 {name=l157 lab=SN}
 C {lab_pin.sym} 440 310 0 1 {name=l158 lab=XN}
 C {sg13g2_pr/cap_cmim.sym} 660 280 0 0 {name=CINTN[9:0] model=cap_cmim w=25.765u l=25.765u m=1 spiceprefix=X}
 C {lab_pin.sym} 660 250 0 1 {name=l159 lab=IN}
-C {lab_pin.sym} 660 310 0 1 {name=l160 lab=OUTN}
+C {lab_pin.sym} 660 310 0 1 {name=l160 lab=JN}
 T {wire load estimate} 880 180 0 0 0.3 0.3 {}
 C {capa.sym} 880 280 0 0 {name=CWSN value=40f m=1}
 C {lab_pin.sym} 880 250 0 1 {name=l161 lab=SN}
@@ -229,3 +246,102 @@ C {lab_pin.sym} 1320 310 0 1 {name=l166 lab=VSS}
 C {capa.sym} 1540 280 0 0 {name=CWON value=50f m=1}
 C {lab_pin.sym} 1540 250 0 1 {name=l167 lab=OUTN}
 C {lab_pin.sym} 1540 310 0 1 {name=l168 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1980 280 0 0 {name=CJN model=cap_cmim w=25.765u l=25.765u m=1 spiceprefix=X}
+C {lab_pin.sym} 1980 250 0 1 {name=l180 lab=JN}
+C {lab_pin.sym} 1980 310 0 1 {name=l181 lab=VSS}
+C {capa.sym} 1760 280 0 0 {name=CWJN value=20f m=1}
+C {lab_pin.sym} 1760 250 0 1 {name=l178 lab=JN}
+C {lab_pin.sym} 1760 310 0 1 {name=l179 lab=VSS}
+T {cint output plate to out in p2} 2860 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2860 0 0 0 {name=MONNN l=0.5u w=36u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2880 -30 0 1 {name=l170 lab=JN}
+C {lab_pin.sym} 2840 0 0 0 {name=l171 lab=P2}
+C {lab_pin.sym} 2880 30 0 1 {name=l172 lab=OUTN}
+C {lab_pin.sym} 2880 0 0 1 {name=l173 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3080 0 0 0 {name=MONPN l=0.5u w=36u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3100 -30 0 1 {name=l174 lab=OUTN}
+C {lab_pin.sym} 3060 0 0 0 {name=l175 lab=P2B}
+C {lab_pin.sym} 3100 30 0 1 {name=l176 lab=JN}
+C {lab_pin.sym} 3100 0 0 1 {name=l177 lab=VDD}
+T {input tg, l = 0.5u for low vt at slow_cold,
+width for the 2.5 kohm cs path; no dc current} -20 -550 0 0 0.2 0.2 {}
+T {pmos half of the input tg, same size
+for the top of the input range; no dc current} 200 -550 0 0 0.2 0.2 {}
+T {s to vcmi on p1e, vgs = vdd - vcmi, short l;
+opens first, so its charge is signal-free; no dc current} 420 -550 0 0 0.2 0.2 {}
+T {cs input plate to vcm, carries the whole
+sampled charge, wide long-l nmos; no dc current} 640 -550 0 0 0.2 0.2 {}
+T {dac nmos at vrefn, vgs near vdd,
+small for 2 pf; no dc current} 860 -550 0 0 0.2 0.2 {}
+T {dac nmos selected by d,
+as its series partner; no dc current} 1080 -550 0 0 0.2 0.2 {}
+T {dac pmos at vrefp, twice the nmos
+width for hole mobility; no dc current} 1300 -550 0 0 0.2 0.2 {}
+T {dac pmos selected by d,
+as its series partner; no dc current} 1520 -550 0 0 0.2 0.2 {}
+T {cref plate to vcm in p2,
+long l for low vt at vcm; no dc current} 1740 -550 0 0 0.2 0.2 {}
+T {x-out tg in p1, under 5 kohm
+so its pole stays above 35 mhz; no dc current} 1960 -550 0 0 0.2 0.2 {}
+T {pmos half of x-out for the top
+of the out range; no dc current} 2180 -550 0 0 0.2 0.2 {}
+T {cint to s on p2e; both its terminals sit at vcmi
+while it is open, so it does not leak; no dc current} 2400 -550 0 0 0.2 0.2 {}
+T {reset across the cint plates, long l;
+in p1 vgs <= -0.2 v on both halves; no dc current} 2620 -550 0 0 0.2 0.2 {}
+T {cint output plate to out in p2, in the ota1 loop:
+0.64 kohm at slow_cold puts its pole with cint
+above 40 mhz; open in p1, so jp keeps vcm +-w1/2
+and ip stays at vcmi; opens after p2e, so its charge
+moves the floating pair, not ip's charge; no dc current} 2840 -550 0 0 0.2 0.2 {}
+T {pmos half for the top of the
+out range, same size; no dc current} 3060 -550 0 0 0.2 0.2 {}
+T {input tg, l = 0.5u for low vt at slow_cold,
+width for the 2.5 kohm cs path; no dc current} -20 50 0 0 0.2 0.2 {}
+T {pmos half of the input tg, same size
+for the top of the input range; no dc current} 200 50 0 0 0.2 0.2 {}
+T {s to vcmi on p1e, vgs = vdd - vcmi, short l;
+opens first, so its charge is signal-free; no dc current} 420 50 0 0 0.2 0.2 {}
+T {cs input plate to vcm, carries the whole
+sampled charge, wide long-l nmos; no dc current} 640 50 0 0 0.2 0.2 {}
+T {dac nmos at vrefn, vgs near vdd,
+small for 2 pf; no dc current} 860 50 0 0 0.2 0.2 {}
+T {dac nmos selected by d,
+as its series partner; no dc current} 1080 50 0 0 0.2 0.2 {}
+T {dac pmos at vrefp, twice the nmos
+width for hole mobility; no dc current} 1300 50 0 0 0.2 0.2 {}
+T {dac pmos selected by d,
+as its series partner; no dc current} 1520 50 0 0 0.2 0.2 {}
+T {cref plate to vcm in p2,
+long l for low vt at vcm; no dc current} 1740 50 0 0 0.2 0.2 {}
+T {x-out tg in p1, under 5 kohm
+so its pole stays above 35 mhz; no dc current} 1960 50 0 0 0.2 0.2 {}
+T {pmos half of x-out for the top
+of the out range; no dc current} 2180 50 0 0 0.2 0.2 {}
+T {cint to s on p2e; both its terminals sit at vcmi
+while it is open, so it does not leak; no dc current} 2400 50 0 0 0.2 0.2 {}
+T {reset across the cint plates, long l;
+in p1 vgs <= -0.2 v on both halves; no dc current} 2620 50 0 0 0.2 0.2 {}
+T {cint output plate to out in p2, in the ota1 loop:
+0.64 kohm at slow_cold puts its pole with cint
+above 40 mhz; open in p1, so jp keeps vcm +-w1/2
+and ip stays at vcmi; opens after p2e, so its charge
+moves the floating pair, not ip's charge; no dc current} 2840 50 0 0 0.2 0.2 {}
+T {pmos half for the top of the
+out range, same size; no dc current} 3060 50 0 0 0.2 0.2 {}
+T {cs, 10 units: ai1 = cs/cint = 1} -20 -270 0 0 0.2 0.2 {}
+T {cref, 2 units: af1 = cref/cint = 0.2} 200 -270 0 0 0.2 0.2 {}
+T {ccds, 5 units: holds ota1 offset in p1} 420 -270 0 0 0.2 0.2 {}
+T {cint, 10 units: both plates float in p1} 640 -270 0 0 0.2 0.2 {}
+T {cs, 10 units: ai1 = cs/cint = 1} -20 330 0 0 0.2 0.2 {}
+T {cref, 2 units: af1 = cref/cint = 0.2} 200 330 0 0 0.2 0.2 {}
+T {ccds, 5 units: holds ota1 offset in p1} 420 330 0 0 0.2 0.2 {}
+T {cint, 10 units: both plates float in p1} 640 330 0 0 0.2 0.2 {}
+T {pair capacitor, 1 pf: holds the floating cint pair
+against the output switch's charge, so jp stays
+0.1 v clear of the rails at the w1 peak} 1960 -270 0 0 0.2 0.2 {}
+T {wire load estimate} 1740 -270 0 0 0.2 0.2 {}
+T {pair capacitor, 1 pf: holds the floating cint pair
+against the output switch's charge, so jp stays
+0.1 v clear of the rails at the w1 peak} 1960 330 0 0 0.2 0.2 {}
+T {wire load estimate} 1740 330 0 0 0.2 0.2 {}
