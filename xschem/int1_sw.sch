@@ -129,8 +129,8 @@ C {lab_pin.sym} 1320 -290 0 1 {name=l66 lab=VSS}
 C {capa.sym} 1540 -320 0 0 {name=CWOP value=50f m=1}
 C {lab_pin.sym} 1540 -350 0 1 {name=l67 lab=OUTP}
 C {lab_pin.sym} 1540 -290 0 1 {name=l68 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1980 -320 0 0 {name=CJP model=cap_cmim w=25.765u l=25.765u m=1 spiceprefix=X}
-C {lab_pin.sym} 1980 -350 0 1 {name=l80 lab=JP}
+C {sg13g2_pr/cap_cmim.sym} 1980 -320 0 0 {name=CPAIRP model=cap_cmim w=25.765u l=25.765u m=1 spiceprefix=X}
+C {lab_pin.sym} 1980 -350 0 1 {name=l80 lab=IP}
 C {lab_pin.sym} 1980 -290 0 1 {name=l81 lab=VSS}
 C {capa.sym} 1760 -320 0 0 {name=CWJP value=20f m=1}
 C {lab_pin.sym} 1760 -350 0 1 {name=l78 lab=JP}
@@ -246,8 +246,8 @@ C {lab_pin.sym} 1320 310 0 1 {name=l166 lab=VSS}
 C {capa.sym} 1540 280 0 0 {name=CWON value=50f m=1}
 C {lab_pin.sym} 1540 250 0 1 {name=l167 lab=OUTN}
 C {lab_pin.sym} 1540 310 0 1 {name=l168 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1980 280 0 0 {name=CJN model=cap_cmim w=25.765u l=25.765u m=1 spiceprefix=X}
-C {lab_pin.sym} 1980 250 0 1 {name=l180 lab=JN}
+C {sg13g2_pr/cap_cmim.sym} 1980 280 0 0 {name=CPAIRN model=cap_cmim w=25.765u l=25.765u m=1 spiceprefix=X}
+C {lab_pin.sym} 1980 250 0 1 {name=l180 lab=IN}
 C {lab_pin.sym} 1980 310 0 1 {name=l181 lab=VSS}
 C {capa.sym} 1760 280 0 0 {name=CWJN value=20f m=1}
 C {lab_pin.sym} 1760 250 0 1 {name=l178 lab=JN}
@@ -339,9 +339,11 @@ T {ccds, 5 units: holds ota1 offset in p1} 420 330 0 0 0.2 0.2 {}
 T {cint, 10 units: both plates float in p1} 640 330 0 0 0.2 0.2 {}
 T {pair capacitor, 1 pf: holds the floating cint pair
 against the output switch's charge, so jp stays
-0.1 v clear of the rails at the w1 peak} 1960 -270 0 0 0.2 0.2 {}
+0.1 v clear of the rails at the w1 peak; on ip,
+not jp, so that ota1 does not carry it in p2} 1960 -270 0 0 0.2 0.2 {}
 T {wire load estimate} 1740 -270 0 0 0.2 0.2 {}
 T {pair capacitor, 1 pf: holds the floating cint pair
 against the output switch's charge, so jp stays
-0.1 v clear of the rails at the w1 peak} 1960 330 0 0 0.2 0.2 {}
+0.1 v clear of the rails at the w1 peak; on ip,
+not jp, so that ota1 does not carry it in p2} 1960 330 0 0 0.2 0.2 {}
 T {wire load estimate} 1740 330 0 0 0.2 0.2 {}
