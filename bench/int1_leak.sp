@@ -50,6 +50,15 @@ rclk clks clk 50
 vrst rsts 0 pwl(0 {vdd} {nreset*tclk} {vdd} {nreset*tclk+2n} 0)
 rrst rsts rst 50
 
+* Each clock edge sets off a chain of logic flips in clkgen, and PSP103 has no
+* Newton limiting, so a long step across a flip can diverge to NaN. Breakpoints
+* every 1 ns for 42 ns after each edge keep steps short.
+vbreak brk 0 pwl(0n 0 1n 1 2n 0 3n 1 4n 0 5n 1 6n 0 7n 1 8n 0 9n 1 10n 0 11n 1 12n 0
++ 13n 1 14n 0 15n 1 16n 0 17n 1 18n 0 19n 1 20n 0 21n 1 22n 0 23n 1 24n 0 25n 1 26n 0
++ 27n 1 28n 0 29n 1 30n 0 31n 1 32n 0 33n 1 34n 0 35n 1 36n 0 37n 1 38n 0 39n 1 40n 0
++ 41n 1 42n 0 {tclk/2} 0) r=0
+rbreak brk 0 1meg
+
 xbias vdd 0 vbp vbpc vbn vbnc vcmi bias
 xclk clk rst p1 p1b p1e p1eb p2 p2b p2e p2eb lat vdd 0 clkgen
 xint1 vinp vinn vrefpb vrefnb vcmb vcmi w1p w1n p1 p1b p1e p1eb p2 p2b p2e p2eb d db rst
@@ -151,8 +160,11 @@ while k < nhold
     let scale = (p2e_rise - p2e_fall) / (t_end - t_start)
     let loss = 1000 * cint_over_cs * scale * (abs(cint_start) - abs(cint_end))
     echo "hold clock $&k: w1 $&w1_held V, cint $&cint_start V, loss $&loss mV"
-    if abs(w1_held - 0.65) > 0.05
-      let okay = 0
+    * w1 must start the hold at its peak; a leaky cint may lose it afterwards
+    if k = 0
+      if abs(w1_held - 0.65) > 0.05
+        let okay = 0
+      end
     end
     if abs(loss) > abs(worst)
       let worst = loss
@@ -170,7 +182,7 @@ if okay > 0
   echo "plate_headroom_v = $&headroom"
   echo "cint_loss_mv = $&worst"
 else
-  echo "w1 not held at its peak, or a phase edge missing: nothing reported"
+  echo "w1 did not start the hold at its peak, or a phase edge is missing: nothing reported"
 end
 .endc
 .end
