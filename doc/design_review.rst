@@ -64,7 +64,7 @@ The status is that of the sign-off run of 2026-12-24 on the schematic
      - int2's sample closes when P2E opens, before the 954 ns of the settling row.
      - minor
      - int1_settle also prints margin_ns to int2's sample opening.
-     - Project row int1_settle_margin (at least 0 ns) at every corner. Met at every corner: CS path 1.62 kOhm and X-OUT 1.14 kOhm at slow_cold. int1_settle at slow_cold is met (827.9 ns), and mod at slow_cold converts within 0.0016 (signoff sim of mod, all corners).0
+     - Project row int1_settle_margin (at least 0 ns) at every corner.
    * - R11
      - The sinc3 output coding contradicted itself.
      - minor
