@@ -167,3 +167,54 @@ steps (about 800 accepted points a clock). A shorter edge chain is the next step
 A mod run with reltol 1e-3 instead of 1e-4 went a little under twice as fast, but at
 slow_hot it stopped with "time step too small" at 476 us even with the breakpoints, so
 the benches keep 1e-4.
+
+Floating CINT plate near 0 V at the w1 peak
+-------------------------------------------
+Cause: in P1 OTA1 returns OUT to VCM while CINT floats, so the summing-side plate follows
+to VCMI - w1/2. With w1 held near its peak, int1_leak read -0.012 V on that plate at
+fast_hot and -0.032 V at typ, where the reset and transfer switches leak below threshold.
+The input-referred loss was 13.3 mV per clock at fast_hot, 0.46 at typ, 0.35 at slow_hot
+and 0.04 at slow_cold (int1_leak at the four corners, schematic, before the fix).
+Fix: a transmission gate (MONP, MONN) from CINT's output plate to OUT, closed in P2 and
+opening after P2E, so both plates float in P1 at their P2 voltages (VCMI and
+VCM +- w1/2), with the reset switch across the two plates. After it, the lowest plate
+reads 0.228 V and the loss 0.051 mV per clock at fast_hot (0.107 V and 0.0004 mV at
+slow_cold). Raising VCMI to about 0.45 V was rejected, because at slow_cold the summing
+switch rose from 0.29 to 2.10 kOhm and the CS path to 3.43 kOhm, over its 2.5 kOhm row
+(switch bench with VCMI forced to 0.40 to 0.50 V).
+
+Floating CINT pair driven past the rails by the output switch
+-------------------------------------------------------------
+Cause: with both plates floating, the pair had only junction and wiring capacitance to
+ground, and the channel charge of a 48 um output switch at P2's fall moved it by +0.31 V
+on the P side and -0.26 V on the N side at fast_hot. The output plate reached 1.329 V on
+a 1.32 V supply, where the PMOS drain junction conducts.
+Fix: a 1 pF cap_cmim unit (CPAIRP, CPAIRN) from the summing-side plate to VSS, and the
+switch narrowed to 36 um, which still gives 0.64 kOhm at slow_cold. The capacitor sits on
+the summing-side plate so that OTA1 does not drive it in P2. The kick moves the pair as a
+whole and leaves CINT's charge alone, so it is not integrated.
+
+Settling cost of the floating pair
+----------------------------------
+The output switch sits in OTA1's feedback loop. int1_settle went from 827.9 to 872.4 ns
+at slow_cold and from 1033.6 to 1058.2 ns at slow_hot, and ota1_loop's P2 crossover fell
+from 3.06 to 2.71 MHz at slow_hot, with OTA1 as it stood before its rework (schematic).
+Without the pair capacitor slow_cold read 848.3 ns, and with a 72 um switch 901.0 ns, so
+about half the cost is the pair capacitor and a wider switch makes it worse.
+
+OUT kicked in the non-overlap gap
+---------------------------------
+Between P2E and P1, OTA1 has no feedback path, and the output switch's channel charge
+moves OUT down to 0.081 V at slow_cold. OUT is a driven node and holds no integrator
+charge there, so int1_leak judges its rows while P1 or P2 is high and prints the gap
+extremes on a line of their own.
+
+Common-mode loop bench
+----------------------
+ngspice reads ``$name[...]`` as a list index, so ``alter @ibrk$ota[acmag]`` set the DC
+value of the injection source to 1 A, and ``alter @$source[pulse]`` did nothing, which
+left the phases unparked when the operating point fell back to a transient one. The
+cm_loop deck writes ``{$name}``. A servo gated by frequency made ngspice redo the
+operating point at every AC point, so the servos are ungated at a gain of 1e6. A servo
+ten times weaker moved the margins by under 0.5 degree at typ but missed the output
+common mode by up to 61 mV at slow_hot.
