@@ -22,9 +22,9 @@ rp1b p1b_s p1b 50
 rp2 p2_s p2 50
 rp2b p2b_s p2b 50
 
-* device under test with its cmfb and int1 output load
-xota inp inn outp outn cmc vbp vbpc vbn vbnc vdd 0 ota1
-xcm outp outn cmc vcm vbn p1 p1b p2 p2b vdd 0 cmfb
+* device under test with its cmfb as int1 wires them, and int1's output load
+.include netlist/int1.spice
+xamp inp inn outp outn cmc vcm vbp vbpc vbn vbnc p1 p1b p2 p2b vdd 0 ota1_cm
 clp outp 0 9p
 cln outn 0 9p
 
@@ -46,7 +46,7 @@ vsen servoon 0 0
 bcms cmservo 0 v = v(vbn) + 1e6 * v(servoon) * ((v(outp) + v(outn)) / 2 - v(cmtarget))
 rcms cmservo cmc 1e12
 
-.save v(outp) v(outn) v(cmc) v(vcm) v(vdd) v(xota.tail) v(vbn) v(vbp) v(vbnc) v(vbpc)
+.save v(outp) v(outn) v(cmc) v(vcm) v(vdd) v(xamp.xota.tail) v(vbn) v(vbp) v(vbnc) v(vbpc)
 
 .control
 set num_threads=1
@@ -76,18 +76,18 @@ op
 let cmop = (v(outp) + v(outn)) / 2
 let cmerr = abs(cmop - $vcmv)
 let cmterr = abs($cmtv - $vcmv)
-let tailvds = v(xota.tail)
-let margin_m1 = @n.xota.xm1.nsg13_lv_nmos[vsat]
-let margin_m2 = @n.xota.xm2.nsg13_lv_nmos[vsat]
-let margin_m3 = @n.xota.xm3.nsg13_lv_nmos[vsat]
-let margin_m4 = @n.xota.xm4.nsg13_lv_pmos[vsat]
-let margin_m5 = @n.xota.xm5.nsg13_lv_pmos[vsat]
-let margin_m6 = @n.xota.xm6.nsg13_lv_pmos[vsat]
-let margin_m7 = @n.xota.xm7.nsg13_lv_pmos[vsat]
-let margin_m8 = @n.xota.xm8.nsg13_lv_nmos[vsat]
-let margin_m9 = @n.xota.xm9.nsg13_lv_nmos[vsat]
-let margin_m10 = @n.xota.xm10.nsg13_lv_nmos[vsat]
-let margin_m11 = @n.xota.xm11.nsg13_lv_nmos[vsat]
+let tailvds = v(xamp.xota.tail)
+let margin_m1 = @n.xamp.xota.xm1.nsg13_lv_nmos[vsat]
+let margin_m2 = @n.xamp.xota.xm2.nsg13_lv_nmos[vsat]
+let margin_m3 = @n.xamp.xota.xm3.nsg13_lv_nmos[vsat]
+let margin_m4 = @n.xamp.xota.xm4.nsg13_lv_pmos[vsat]
+let margin_m5 = @n.xamp.xota.xm5.nsg13_lv_pmos[vsat]
+let margin_m6 = @n.xamp.xota.xm6.nsg13_lv_pmos[vsat]
+let margin_m7 = @n.xamp.xota.xm7.nsg13_lv_pmos[vsat]
+let margin_m8 = @n.xamp.xota.xm8.nsg13_lv_nmos[vsat]
+let margin_m9 = @n.xamp.xota.xm9.nsg13_lv_nmos[vsat]
+let margin_m10 = @n.xamp.xota.xm10.nsg13_lv_nmos[vsat]
+let margin_m11 = @n.xamp.xota.xm11.nsg13_lv_nmos[vsat]
 let margin = margin_m1
 if margin_m2 lt margin
   let margin = margin_m2
@@ -133,6 +133,9 @@ echo "xm10 $&margin_m10"
 echo "xm11 $&margin_m11"
 let opgood = (cmerr lt 0.02) * (cmterr lt 0.02) * (margin gt 0)
 let marginmv = margin * 1000
+if (cmerr lt 0.02) * (cmterr lt 0.02)
+  echo "vdsat_margin_mv = $&marginmv"
+end
 set opgoodv = "$&opgood"
 set tailv = "$&tailvds"
 set marginv = "$&marginmv"
@@ -161,7 +164,6 @@ if report
   let gbw = ugf / 1e6
   echo "gbw_mhz = $&gbw"
   echo "tail_vds = $tailv"
-  echo "vdsat_margin_mv = $marginv"
 end
 
 * gain at 0.3 v and 0.6 v differential output

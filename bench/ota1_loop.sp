@@ -178,7 +178,12 @@ echo "xm8 $&margin_m8"
 echo "xm9 $&margin_m9"
 echo "xm10 $&margin_m10"
 echo "xm11 $&margin_m11"
+let phasegood = (cmerr lt 0.02) * (abs(v(p1) - 0) lt 0.05) * (abs(v(p2) - $vddv) lt 0.05)
 let opgood = (cmerr lt 0.02) * (margin gt 0) * (abs(v(p1) - 0) lt 0.05) * (abs(v(p2) - $vddv) lt 0.05)
+let marginmv = margin * 1000
+if phasegood
+  echo "vdsat_margin_mv = $&marginmv"
+end
 set opgoodv = "$&opgood"
 set cmerrv = "$&cmerr"
 set marginv = "$&margin"
@@ -283,7 +288,12 @@ echo "xm8 $&margin_m8"
 echo "xm9 $&margin_m9"
 echo "xm10 $&margin_m10"
 echo "xm11 $&margin_m11"
+let phasegood = (cmerr lt 0.02) * (abs(v(p1) - $vddv) lt 0.05) * (abs(v(p2) - 0) lt 0.05)
 let opgood = (cmerr lt 0.02) * (margin gt 0) * (abs(v(p1) - $vddv) lt 0.05) * (abs(v(p2) - 0) lt 0.05)
+let marginmv = margin * 1000
+if phasegood
+  echo "vdsat_margin_mv = $&marginmv"
+end
 set opgoodv = "$&opgood"
 set cmerrv = "$&cmerr"
 set marginv = "$&margin"

@@ -4,6 +4,11 @@
 + VBP VBPC VBN VBNC VDD VSS
 xsw VINP VINN VREFP VREFN VCM VCMI SP SN XP XN OUTP OUTN P1 P1B P1E P1EB P2 P2B P2E P2EB D DB RST
 + VDD VSS int1_sw
-xota XN XP OUTP OUTN CMC VBP VBPC VBN VBNC VDD VSS ota1
-xcmfb OUTP OUTN CMC VCM VBN P1 P1B P2 P2B VDD VSS cmfb
+xamp XN XP OUTP OUTN CMC VCM VBP VBPC VBN VBNC P1 P1B P2 P2B VDD VSS ota1_cm
 .ends int1
+
+* OTA1 with its CMFB, whose reference VBCM is the sinks' own VBN
+.subckt ota1_cm INP INN OUTP OUTN CMC VCM VBP VBPC VBN VBNC P1 P1B P2 P2B VDD VSS
+xota INP INN OUTP OUTN CMC VBP VBPC VBN VBNC VDD VSS ota1
+xcmfb OUTP OUTN CMC VCM VBN P1 P1B P2 P2B VDD VSS cmfb
+.ends ota1_cm
