@@ -110,12 +110,12 @@ C {lab_pin.sym} 820 800 0 0 {name=l60 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 860 830 0 0 {name=l61 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 860 800 0 0 {name=l62 sig_type=std_logic lab=VDD}
 T {cascode replica, pp at the tops vsd} 800 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 800 0 0 {name=M15 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 800 0 0 {name=M15 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 770 0 0 {name=l63 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1240 800 0 0 {name=l64 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1280 830 0 0 {name=l65 sig_type=std_logic lab=PP}
 C {lab_pin.sym} 1280 800 0 0 {name=l66 sig_type=std_logic lab=VDD}
-T {pmos unit 4u/2u, 2.5 ua} 1220 850 0 0 0.2 0.2 {}
+T {pmos unit 8u/2u, wide for a low vdsat, 2.5 ua} 1220 850 0 0 0.2 0.2 {}
 T {vbpc: self-cascode composite, upper device at the ota cascode density} 0 920 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M12 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l67 sig_type=std_logic lab=N6}

@@ -36,13 +36,13 @@ C {lab_pin.sym} 20 230 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 200 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {gm for settling, 45 ua} -40 250 0 0 0.2 0.2 {}
 T {top sources, 22 vbp units, above the whole tail} 0 320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M4 l=2u w=88u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M4 l=2u w=176u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 400 0 0 {name=l14 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 20 430 0 0 {name=l15 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 20 400 0 0 {name=l16 sig_type=std_logic lab=VDD}
 T {22 > 18 keeps the fold fed in a full step, 55 ua} -40 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 400 0 0 {name=M5 l=2u w=88u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 400 0 0 {name=M5 l=2u w=176u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 370 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 400 0 0 {name=l18 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 440 430 0 0 {name=l19 sig_type=std_logic lab=FN}

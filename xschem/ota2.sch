@@ -16,7 +16,7 @@ C {ipin.sym} -400 -240 0 0 {name=p9 lab=VBNC}
 C {iopin.sym} -400 -220 0 0 {name=p10 lab=VDD}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=VSS}
 T {tail, 10 vbp units} 0 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=2u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=2u w=80u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=TAIL}
@@ -74,13 +74,13 @@ C {lab_pin.sym} 1280 630 0 0 {name=l35 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1280 600 0 0 {name=l36 sig_type=std_logic lab=VDD}
 T {matched to m8, 10 ua} 1220 650 0 0 0.2 0.2 {}
 T {top sources, 4 vbp units} 0 720 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M10 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M10 l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 800 0 0 {name=l38 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 20 830 0 0 {name=l39 sig_type=std_logic lab=PP}
 C {lab_pin.sym} 20 800 0 0 {name=l40 sig_type=std_logic lab=VDD}
 T {10 ua} -40 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 800 0 0 {name=M11 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 800 0 0 {name=M11 l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 770 0 0 {name=l41 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 800 0 0 {name=l42 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 440 830 0 0 {name=l43 sig_type=std_logic lab=PN}
