@@ -88,6 +88,10 @@ let margin_m8 = @n.xamp.xota.xm8.nsg13_lv_nmos[vsat]
 let margin_m9 = @n.xamp.xota.xm9.nsg13_lv_nmos[vsat]
 let margin_m10 = @n.xamp.xota.xm10.nsg13_lv_nmos[vsat]
 let margin_m11 = @n.xamp.xota.xm11.nsg13_lv_nmos[vsat]
+let margin_m12 = @n.xamp.xota.xm12.nsg13_lv_nmos[vsat]
+let margin_m13 = @n.xamp.xota.xm13.nsg13_lv_nmos[vsat]
+let margin_m14 = @n.xamp.xota.xm14.nsg13_lv_pmos[vsat]
+let margin_m15 = @n.xamp.xota.xm15.nsg13_lv_pmos[vsat]
 let margin = margin_m1
 if margin_m2 lt margin
   let margin = margin_m2
@@ -119,6 +123,18 @@ end
 if margin_m11 lt margin
   let margin = margin_m11
 end
+if margin_m12 lt margin
+  let margin = margin_m12
+end
+if margin_m13 lt margin
+  let margin = margin_m13
+end
+if margin_m14 lt margin
+  let margin = margin_m14
+end
+if margin_m15 lt margin
+  let margin = margin_m15
+end
 echo "vds - vdsat per device (v)"
 echo "xm1 $&margin_m1"
 echo "xm2 $&margin_m2"
@@ -131,6 +147,10 @@ echo "xm8 $&margin_m8"
 echo "xm9 $&margin_m9"
 echo "xm10 $&margin_m10"
 echo "xm11 $&margin_m11"
+echo "xm12 $&margin_m12"
+echo "xm13 $&margin_m13"
+echo "xm14 $&margin_m14"
+echo "xm15 $&margin_m15"
 let opgood = (cmerr lt 0.02) * (cmterr lt 0.02) * (margin gt 0)
 let marginmv = margin * 1000
 if (cmerr lt 0.02) * (cmterr lt 0.02)

@@ -63,13 +63,13 @@ C {lab_pin.sym} 440 600 0 0 {name=l28 sig_type=std_logic lab=VDD}
 T {matched to m6, 32.5 ua} 380 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 600 0 0 {name=M8 l=2u w=52u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 570 0 0 {name=l29 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 820 600 0 0 {name=l30 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 820 600 0 0 {name=l30 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 860 630 0 0 {name=l31 sig_type=std_logic lab=BP}
 C {lab_pin.sym} 860 600 0 0 {name=l32 sig_type=std_logic lab=VSS}
 T {4u/2u per unit like m11, 32.5 ua} 800 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 600 0 0 {name=M9 l=2u w=52u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 570 0 0 {name=l33 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 1240 600 0 0 {name=l34 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 1240 600 0 0 {name=l34 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 1280 630 0 0 {name=l35 sig_type=std_logic lab=BN}
 C {lab_pin.sym} 1280 600 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {matched to m8, 32.5 ua} 1220 650 0 0 0.2 0.2 {}
@@ -86,11 +86,36 @@ C {lab_pin.sym} 400 800 0 0 {name=l42 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 440 830 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 800 0 0 {name=l44 sig_type=std_logic lab=VSS}
 T {matched to m10, 32.5 ua} 380 850 0 0 0.2 0.2 {}
-T {wire load estimate} 15 1040 0 0 0.2 0.2 {}
-C {capa.sym} 0 1000 0 0 {name=CW1 m=1 value=20f device="wire load estimate"}
-C {lab_pin.sym} 0 970 0 0 {name=l45 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 0 1030 0 0 {name=l46 sig_type=std_logic lab=VSS}
-T {wire load estimate} 435 1040 0 0 0.2 0.2 {}
-C {capa.sym} 420 1000 0 0 {name=CW2 m=1 value=20f device="wire load estimate"}
-C {lab_pin.sym} 420 970 0 0 {name=l47 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 420 1030 0 0 {name=l48 sig_type=std_logic lab=VSS}
+T {cascode boosters hold bp and bn at one vgs} 0 920 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M12 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 0 {name=l45 sig_type=std_logic lab=GP}
+C {lab_pin.sym} -20 1000 0 0 {name=l46 sig_type=std_logic lab=BP}
+C {lab_pin.sym} 20 1030 0 0 {name=l47 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1000 0 0 {name=l48 sig_type=std_logic lab=VSS}
+T {twice the unit density sets the sinks vds, 2.5 ua} -40 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1000 0 0 {name=M13 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 970 0 0 {name=l49 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 400 1000 0 0 {name=l50 sig_type=std_logic lab=BN}
+C {lab_pin.sym} 440 1030 0 0 {name=l51 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440 1000 0 0 {name=l52 sig_type=std_logic lab=VSS}
+T {matched to m12, 2.5 ua} 380 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1000 0 0 {name=M14 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 970 0 0 {name=l53 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 1000 0 0 {name=l54 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 860 1030 0 0 {name=l55 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 860 1000 0 0 {name=l56 sig_type=std_logic lab=VDD}
+T {booster load, one unit} 800 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1000 0 0 {name=M15 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 970 0 0 {name=l57 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1240 1000 0 0 {name=l58 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1280 1030 0 0 {name=l59 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 1280 1000 0 0 {name=l60 sig_type=std_logic lab=VDD}
+T {matched to m14} 1220 1050 0 0 0.2 0.2 {}
+T {wire load estimate} 15 1240 0 0 0.2 0.2 {}
+C {capa.sym} 0 1200 0 0 {name=CW1 m=1 value=20f device="wire load estimate"}
+C {lab_pin.sym} 0 1170 0 0 {name=l61 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 0 1230 0 0 {name=l62 sig_type=std_logic lab=VSS}
+T {wire load estimate} 435 1240 0 0 0.2 0.2 {}
+C {capa.sym} 420 1200 0 0 {name=CW2 m=1 value=20f device="wire load estimate"}
+C {lab_pin.sym} 420 1170 0 0 {name=l63 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 420 1230 0 0 {name=l64 sig_type=std_logic lab=VSS}
