@@ -87,30 +87,30 @@ C {lab_pin.sym} 440 830 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 800 0 0 {name=l44 sig_type=std_logic lab=VSS}
 T {matched to m10, 32.5 ua} 380 850 0 0 0.2 0.2 {}
 T {cascode boosters hold bp and bn at one vgs} 0 920 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M12 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M12 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l45 sig_type=std_logic lab=GP}
 C {lab_pin.sym} -20 1000 0 0 {name=l46 sig_type=std_logic lab=BP}
 C {lab_pin.sym} 20 1030 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1000 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {twice the unit density sets the sinks vds, 2.5 ua} -40 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1000 0 0 {name=M13 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {twice the unit density sets the sinks vds, 5 ua} -40 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1000 0 0 {name=M13 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 970 0 0 {name=l49 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 400 1000 0 0 {name=l50 sig_type=std_logic lab=BN}
 C {lab_pin.sym} 440 1030 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 1000 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {matched to m12, 2.5 ua} 380 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1000 0 0 {name=M14 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {matched to m12, 5 ua} 380 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1000 0 0 {name=M14 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 970 0 0 {name=l53 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 1000 0 0 {name=l54 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 860 1030 0 0 {name=l55 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 860 1000 0 0 {name=l56 sig_type=std_logic lab=VDD}
-T {booster load, one unit} 800 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1000 0 0 {name=M15 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {two units: the booster doublet stays short of the settling window, 5 ua} 800 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1000 0 0 {name=M15 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 970 0 0 {name=l57 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1240 1000 0 0 {name=l58 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1280 1030 0 0 {name=l59 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 1280 1000 0 0 {name=l60 sig_type=std_logic lab=VDD}
-T {matched to m14} 1220 1050 0 0 0.2 0.2 {}
+T {matched to m14, 5 ua} 1220 1050 0 0 0.2 0.2 {}
 T {wire load estimate} 15 1240 0 0 0.2 0.2 {}
 C {capa.sym} 0 1200 0 0 {name=CW1 m=1 value=20f device="wire load estimate"}
 C {lab_pin.sym} 0 1170 0 0 {name=l61 sig_type=std_logic lab=OUTP}
