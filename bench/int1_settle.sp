@@ -72,6 +72,9 @@ xint2 w1p w1n vrefpb vrefnb vcmb vcmi w2p w2n p1 p1b p1e p1eb p2 p2b p2e p2eb d 
 
 .control
 set num_threads=1
+* the dc operating point fails at slow_cold and the transient fallback with its
+* default 100 ns steps stops on a nan; 1 ns steps over 20 us let the bias settle
+optran 1 1 1 1n 20u 0
 tran 1n $&tstop 0 5n
 
 let half = vsup/2
