@@ -218,3 +218,48 @@ cm_loop deck writes ``{$name}``. A servo gated by frequency made ngspice redo th
 operating point at every AC point, so the servos are ungated at a gain of 1e6. A servo
 ten times weaker moved the margins by under 0.5 degree at typ but missed the output
 common mode by up to 61 mV at slow_hot.
+
+Cascode bias that did not track the OTA devices
+-----------------------------------------------
+Cause: VBPC and VBNC were drops across rhigh resistors, a fixed multiple of the core's
+delta-VGS, so the cascodes starved at slow_hot and fast_hot. A small-W/L diode and then a
+self-cascode composite for both device types were tried next. With the rhigh core resistor
+the unit current ran from 1.1 to 5.1 uA over the corners, the composite's long device went
+into moderate inversion, and the sink VDS spread from about 0.10 V at slow_cold to 0.49 V
+at fast_hot against the 0.09 to 0.155 V that the sinks need.
+Fix: the core resistor is rppd (unit current about 1.8 to 4.3 uA). VBNC is a copy of the
+NMOS cascode stacked on a sink diode at twice the unit density, with its source at the
+sinks' own VDS, so the body bias matches. VBPC is a self-cascode whose upper device copies
+the PMOS cascode at its own density and body. The NMOS margin falls with temperature and
+the PMOS margin rises, and the top sources and the VBP replica were made twice as wide to
+lower their VDSAT at slow_cold. The narrowest PMOS window is at 1.08 V, where the worst
+margin is 55 mV (ota1_ac and ota1_loop at slow_cold, schematic).
+
+OTA1 gain lost to the current split
+-----------------------------------
+Cause: raising OTA1's fold current from 7 to 13 units, so that the top sources carry the
+whole tail, cut the output resistance to about 1 MOhm. The sg13_lv NMOS has a gds/Id of
+0.5 to 0.66 per volt at L = 2 to 4 um and VDS near 0.3 V, so the NMOS cascode alone gains
+about 27, and OTA1 read 51 to 55 dB.
+Fix: each NMOS cascode has a one-transistor booster (an NMOS at twice the unit density,
+which also sets the sink VDS, with a PMOS unit load). OTA1 then reads 60.9 to 68.8 dB.
+Sinks at L = 4 um were tried for output resistance first and put about 12 pF of gate on
+CMC against the CMFB's 0.5 pF sense capacitors: the output common mode drifted by up to
+60 mV after each transfer and int1_settle went to 1162 to 2049 ns, so the sinks stay at
+L = 2 um.
+
+Booster doublet in the settling window
+--------------------------------------
+Cause: with single-unit boosters the last 2 per mil of the int1 step crept with a time
+constant of about 0.4 us. slow_hot settled at 741 ns, and a halved tail settled faster
+(708 ns), so the half-tail fault could not be caught.
+Fix: two-unit boosters. slow_hot settles at 581 ns and the half-tail fault reads 1084 ns
+(int1_settle at slow_hot, schematic, before the floating CINT pair was merged).
+
+Transient operating point of int1_settle at slow_cold
+-----------------------------------------------------
+With the reworked core and the floating CINT pair, int1_settle at slow_cold stopped in
+ngspice's transient operating-point fallback ("Transient op failed, timestep too small"),
+as int1_offset had before. The bench now sets the same fallback (1 ns steps over 20 us),
+and slow_cold settles in 587.8 ns (``signoff sim signoff/papsd2.toml int1_settle --corner
+slow_cold``, schematic).
