@@ -5,6 +5,7 @@ clock generator: non-overlap, early phases, latch strobe and edges into 2 pF lin
 vdd vdd 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 0 2n 2n {tclk/2-2n} {tclk})
 rclk clks clk 50
+.include bench/clock_breaks.inc
 
 * reset released after the first clock
 vrst rsts 0 pwl(0 {vdd} {tclk} {vdd} {tclk+2n} 0)

@@ -47,6 +47,7 @@ vclkp clkp 0 pulse(0 {vdd} 0 2n 2n {tclk/2-2n} {tclk})
 vgate gate 0 pwl(0 1 {tstep+tclk/4} 1 {tstep+tclk/4+1n} 0)
 bclk clks 0 v = v(clkp)*v(gate)
 rclk clks clk 50
+.include bench/clock_breaks.inc
 vrst rsts 0 pwl(0 {vdd} {nreset*tclk} {vdd} {nreset*tclk+2n} 0)
 rrst rsts rst 50
 

@@ -13,6 +13,7 @@ rrn vrns vrefn 50
 
 vclk clks 0 pulse(0 {vdd} 0 2n 2n {tclk/2-2n} {tclk})
 rclk clks clk 50
+.include bench/clock_breaks.inc
 
 * reset for 8 clocks, then d = 1, 0, 1, 0 in the p1 of clocks 8 to 11
 vrst rst 0 pwl(0 {vdd} {8*tclk} {vdd} {8*tclk+2n} 0)
