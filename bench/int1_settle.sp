@@ -51,14 +51,6 @@ rclk clks clk 50
 vrst rsts 0 pwl(0 {vdd} {nreset*tclk} {vdd} {nreset*tclk+2n} 0)
 rrst rsts rst 50
 
-* Each clock edge sets off a chain of logic flips in clkgen, and PSP103 has no
-* Newton limiting, so a long step across a flip can diverge to NaN (it did at
-* slow_cold). Breakpoints every 1 ns for 42 ns after each edge keep steps short.
-vbreak brk 0 pwl(0n 0 1n 1 2n 0 3n 1 4n 0 5n 1 6n 0 7n 1 8n 0 9n 1 10n 0 11n 1 12n 0
-+ 13n 1 14n 0 15n 1 16n 0 17n 1 18n 0 19n 1 20n 0 21n 1 22n 0 23n 1 24n 0 25n 1 26n 0
-+ 27n 1 28n 0 29n 1 30n 0 31n 1 32n 0 33n 1 34n 0 35n 1 36n 0 37n 1 38n 0 39n 1 40n 0
-+ 41n 1 42n 0 {tclk/2} 0) r=0
-rbreak brk 0 1meg
 
 xbias vdd 0 vbp vbpc vbn vbnc vcmi bias
 xclk clk rst p1 p1b p1e p1eb p2 p2b p2e p2eb lat vdd 0 clkgen
@@ -73,8 +65,8 @@ xint2 w1p w1n vrefpb vrefnb vcmb vcmi w2p w2n p1 p1b p1e p1eb p2 p2b p2e p2eb d 
 
 .control
 set num_threads=1
-* the dc operating point fails at slow_cold and the transient fallback with its
-* default 100 ns steps stops on a nan; 1 ns steps over 20 us let the bias settle
+* the transient fallback for the failed dc operating point stops on a nan at
+* slow_cold with its default 100 ns steps; 1 ns steps over 20 us let the bias settle
 optran 1 1 1 1n 20u 0
 tran 1n $&tstop 0 5n
 

@@ -44,6 +44,9 @@ xcomp w2p w2n lat q qb vdd 0 comp
 
 .control
 set num_threads=1
+* the transient fallback for the failed dc operating point stops on a nan at
+* slow_cold with its default 100 ns steps
+optran 1 1 1 1n 20u 0
 let tclk = 1907.35e-9
 let tstop = 11.8*tclk
 tran 1n $&tstop 0 5n
