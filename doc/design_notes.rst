@@ -263,3 +263,44 @@ ngspice's transient operating-point fallback ("Transient op failed, timestep too
 as int1_offset had before. The bench now sets the same fallback (1 ns steps over 20 us),
 and slow_cold settles in 587.8 ns (``signoff sim signoff/papsd2.toml int1_settle --corner
 slow_cold``, schematic).
+
+Schmitt-trigger receivers in the clock generator
+------------------------------------------------
+Cause: a six-transistor Schmitt trigger trips where its stacked devices turn on, so its
+falling trip point moved from 0.37 VDD at slow_cold to 0.49 VDD at fast_hot, while the
+L = 0.5 um inverter stays at 0.40 to 0.41 VDD. On top of the RC, which itself moves about
+1.45 times over the corners, the early opening spread from 4.7 to 9.4 ns (6.0 to 12.8 ns
+with a weaker PMOS stack). The receivers did not cut the time points either.
+Fix: the long-L inverter receivers stay, and stages were removed instead (next note).
+
+Where the time points of a clock go
+-----------------------------------
+At reltol 1e-4 the accepted points come in bursts at the seven edge events of a clock
+(two clock edges, early phase off, late phase off, next phase on, and the strobe), each
+about 45 points within 1 ns while a gate chain and its drivers flip and about 40 more over
+the next 5 ns. About 190 more a clock come from the 10 ns maximum step between events. The
+slow RC ramps cost little. About 94% of the analysis time is matrix load, that is PSP103
+evaluation through OSDI, so every transistor costs at every point, and clkgen held 106 of
+the modulator's 254 transistors.
+Fix: the early RC is driven straight from the phase-start NOR and the non-overlap RC from
+the loaded PxB line, and LAT comes from a receiver on a tap at 0.3 of the non-overlap
+resistor through a NOR3 of that receiver, CLK and RST, in place of its chain of
+L = 2 um inverters. clkgen has 80 transistors. clkgen alone (30 clocks, no breakpoints,
+typ) went from 60.1 s and 838 points a clock to 43.1 s and 748.
+
+Modulator transient still needs breakpoints
+-------------------------------------------
+With the new clkgen and no breakpoints, mod stopped with "time step too small" at typ at
+205.04 us, 1 ns after a falling clock edge, and at slow_cold at 87.75 us, 8 ns after a
+rising edge where the early RC trips. The breakpoints therefore stay, in one include file
+(bench/clock_breaks.inc) that every bench running clkgen uses. They add about 36% of the
+time points of a mod run.
+
+DOUT load fought the comparator
+-------------------------------
+Cause: sg13g2_buf_1's ports are X A VDD VSS, and the mod bench tied DOUT to X on the IP's
+own supply, so DOUT low sat near 0.18 V and most of the recorded 233 uW was the fight.
+Fix: the buffer is driven by DOUT in the kit's port order, on a supply of its own, and the
+standard cells come in through $PDK_ROOT in the configuration. power_uw at typ fell to
+141.7 uW with the core as it stood then (mod at typ, schematic), and DOUT's worst levels
+are project rows.
