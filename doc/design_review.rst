@@ -1,10 +1,12 @@
 Design review
 =============
 
-Each finding of the design review of the plan has a line below with its failing case, its
-fix and the test or run that covers it. S1 and S2 come from the second review of the plan.
-The status is that of the sign-off run of 2026-12-24 on the schematic
-(``signoff run signoff/papsd2.toml``), unless the line names another run.
+Each finding of the design reviews has a line below with its failing case, its fix and the
+test or run that covers it. R1 to R11 come from the review of the plan, S1 and S2 from its
+second review, and D1 to D8 from the review of the first step (the whole circuit at typ).
+Figures are schematic. Unless a line names another run, they come from ``signoff sim
+signoff/papsd2.toml BENCH --corner typ,slow_cold,slow_hot,fast_hot`` of 2026-12-24 on the
+design as it stands (the runs that the README's results table names).
 
 .. list-table::
    :header-rows: 1
@@ -19,52 +21,52 @@ The status is that of the sign-off run of 2026-12-24 on the schematic
      - At 1.08 V and -40 C a transmission gate at VDD/2 is nearly off, so the CS path reaches tens of kOhm and int1 neither settles nor converts.
      - serious
      - S-side plates sit at VCMI with short NMOS switches. Plates at VCM, VIN and OUT use transmission gates of long-L devices, sized for the 2.5 kOhm CS-path and 5 kOhm X-OUT budgets.
-     - switch bench, ron_kohm of each switch over its node range, rows cs_path_ron and xout_ron at every corner. Met at every corner: CS path 1.62 kOhm and X-OUT 1.14 kOhm at slow_cold. int1_settle at slow_cold is met (827.9 ns), and mod at slow_cold converts within 0.0016 (signoff sim of mod, all corners).
+     - switch bench, rows cs_path_ron, xout_ron and jout_ron at every corner: 1.62, 1.14 and 0.64 kOhm at slow_cold, met. int1_settle at slow_cold 588.5 ns, met.
    * - R2
      - OTA1's input sits at VCM, not VCMI, because X follows OUT in P1. A PMOS pair would starve its tail.
      - serious
      - NMOS input pair designed for VCM. VCMI is used only on the S side of int1.
-     - ota1_ac and ota1_loop print the tail VDS and VDS - VDSAT of every OTA1 device, and print no figure when a device leaves saturation. Tail VDS 0.24 V and smallest margin 21 mV at slow_cold. At fast_hot the check refuses the point (cascodes XM6/XM7 14 mV out of saturation): open.
+     - ota1_ac and ota1_loop print the tail VDS and the smallest VDS - VDSAT of OTA1, and print no figure when a device leaves saturation. Tail VDS 0.24 V and smallest margin 55.3 mV at slow_cold, met at every corner (rows ota1_ac_saturation and ota1_loop_saturation, at least 50 mV).
    * - R3
      - The P1 unity-gain configuration of OTA1 and the hold configuration of OTA2 have less phase margin than charge transfer.
      - serious
      - Every phase configuration is simulated and judged by the locked row.
-     - ota1_loop prints pm_deg for P2 transfer and P1 unity gain, ota2_loop for transfer and hold. Met at typ, slow_cold and slow_hot (92.0 deg worst, P1 unity gain); fast_hot refused by the operating-point check: open.
+     - ota1_loop prints pm_deg for P2 transfer and P1 unity gain, ota2_loop for transfer and hold. OTA1 91.8 deg worst (fast_hot), met. OTA2: see the README's results table and signoff/pending for the slow_cold P1 transfer.
    * - R4
      - OTA1 gain collapses at the w1 peak at 1.08 V, and no row sees it.
      - serious
-     - ota1_ac prints gain against output swing. The model will take that table at each corner.
-     - ota1_ac prints gain_db_swing beside gain_db (first half). The model half is not built yet and is listed in signoff/pending. gain_db_swing 42.6 dB at 0.3 V per side at slow_hot against 55.8 dB at rest; the model half is open.
+     - ota1_ac prints gain against output swing, which the model will take at each corner.
+     - ota1_ac prints gain_db_swing_300 and gain_db_swing_600: 43.1 and 25.4 dB at slow_hot against 60.9 dB at rest. The model that takes the table is not built yet and is listed in signoff/pending.
    * - R5
      - Floating SC nodes give the AC and .noise benches a railed operating point.
      - serious
      - Operating point from a clocked transient, floating nodes held through 1 TOhm, and nothing printed unless the output common mode is within 20 mV of VCM and every OTA device is saturated.
-     - ota1_ac, ota1_loop, ota2_loop and noise carry the check. The planted fault that opens VBCM is not built yet and is listed. The checks run in every deck; they refused fast_hot, which is open.
+     - ota1_ac, ota1_loop, ota2_loop, cm_loop and noise carry the check. Planted fault fault_vbcm_open (OTA1's CMFB reference on a misspelt net): ota1_ac prints nothing and ota1_gain fails (checked at typ on a patched copy).
    * - R6
      - int1_settle judged against the wrong final value or the wrong step could pass a slow OTA or fail a good one.
      - serious
      - 0 to 0.6 V differential step, final value after a P2 held for 10 us, last entry into 0.1% timed from P2 rising.
-     - int1_settle prints settle_ns. The planted half-tail fault is not built yet and is listed. 754.9 ns typ, 827.9 ns slow_cold, 1033.6 ns slow_hot against 954 ns: open at slow_hot.
+     - int1_settle: 588.5 ns slow_cold, 601.2 ns slow_hot, met. Planted fault fault_half_tail (OTA1's tail drawn with half its fingers): 1083.0 ns at slow_hot, caught (checked on a patched copy).
    * - R7
      - A comparator timed for the gap before P2 gives a different loop, and the DC density cannot tell.
      - serious
-     - LAT rises about 6 ns after P1 opens, the SR latch holds D until the next LAT, and both DACs use D only in P1, so the comparator has most of a clock to decide.
-     - clkgen prints lat_after_p1_ns and lat_before_p1_ns, judged by project rows. The agree bench with w2_err is not built yet and is listed. lat_after_p1 5.9 ns and lat_before_p1 19.1 ns worst, met at every corner.
+     - LAT rises in the gap after P1 falls, the SR latch holds D until the next LAT, and both DACs use D only in P1, so the comparator has most of a clock to decide.
+     - clkgen prints lat_after_p1_ns and lat_before_p1_ns: 6.0 and 18.8 ns worst (fast_hot), met. The agree bench with w2_err is not built yet and is listed.
    * - R8
      - A start-up shown on one fast ramp can pass a dead reference on a slow ramp.
      - serious
-     - start_us for 10 us, 1 ms and 10 ms ramps and a dip to 0.5 V, against the current of a forced on-state.
-     - bias prints start_us for the four cases at every corner. 0 us in all four cases at every corner, met.
+     - start_us for 10 us, 1 ms and 10 ms ramps, a dip and a release from the zero-current state, against a forced copy.
+     - See D5.
    * - R9
      - Whole-modulator runs exceed CI's time.
      - serious
      - TMAX 10 ns, no supply ramp in mod, RST then 16 warm-up clocks, .save of the nodes read only.
-     - CPU time of one run of every bench at typ is recorded in the design notes. mod takes about 28 CPU minutes a run against 10, int1_offset 93 s a sample against 30 s: not met, with the reason in the design notes.
+     - See D6. Not met: mod takes 21 to 24 CPU minutes a run against 10.
    * - R10
      - int2's sample closes when P2E opens, before the 954 ns of the settling row.
      - minor
      - int1_settle also prints margin_ns to int2's sample opening.
-     - Project row int1_settle_margin (at least 0 ns) at every corner.
+     - Project row int1_settle_margin, at least 0 ns at every corner: 15.4 ns worst (fast_hot, where int1 settles in 919.8 ns), met.
    * - R11
      - The sinc3 output coding contradicted itself.
      - minor
@@ -74,9 +76,49 @@ The status is that of the sign-off run of 2026-12-24 on the schematic
      - OTA2's NMOS pair at VCMI (0.3 V) starves its tail at slow_cold, because int2 has no CCDS to shift its input to VCM.
      - serious
      - OTA2 has a PMOS input pair, which suits its summing node at VCMI.
-     - ota2_loop and cmfb at slow_cold print every OTA2 device's saturation margin. OTA2 loop and CMFB met at slow_cold (100.7 deg, 0.7 mV); fixed. OTA2 at fast_hot is refused by its operating-point check and is open under ota2_pm.
+     - ota2_loop and cmfb print OTA2's saturation margin and common mode. cm_settle 3.1 mV worst, met. ota2_loop_saturation: see the README and signoff/pending.
    * - S2
      - int1 is never drawn as one cell, so its extracted settling would miss the routing and the CMFB.
      - serious
-     - int1 will be drawn as one cell holding ota1, int1_sw, cmfb and their routing, with DRC and LVS on that cell and its extraction used for int1_settle and the OTA1 rows.
-     - Not built yet, listed in signoff/pending as int1_layout.
+     - int1 is drawn as one cell holding ota1, int1_sw, cmfb and their routing, with DRC and LVS on that cell and its extraction used for int1_settle and the OTA1 rows.
+     - signoff/int1.toml lists int1 as its one cell and judges int1_settle there. Not drawn yet: listed in signoff/pending (int1:spec:int1_settle, int1_layout).
+   * - D1
+     - The mod bench's DOUT load buffer was wired output to DOUT, so it fought the comparator and most of the recorded power was that fight.
+     - serious
+     - The buffer is driven by DOUT in the kit's port order, on its own supply. The kit's standard cells come in through $PDK_ROOT in the configuration.
+     - mod prints dout_low_pct and dout_high_pct, held within 10% of each rail by project rows dout_low and dout_high. Power at typ: see the README's results table.
+   * - D2
+     - VBPC and VBNC were resistor drops that scale with the core's delta-VGS, so OTA1's cascodes starved at slow_hot and fell into triode at fast_hot.
+     - serious
+     - Wide-swing cascode bias from replicas at the OTA devices' own current density with matched body bias, and an rppd core resistor.
+     - Rows ota1_ac_saturation, ota1_loop_saturation and ota2_loop_saturation, at least 50 mV at every corner. OTA1: 55.3 mV worst (slow_cold), met. OTA2: see signoff/pending. ota1_gain 60.9 dB worst (slow_hot), met.
+   * - D3
+     - OTA1's tail (22 units) exceeded each top source (18), so a fold node starved in the transfer step.
+     - serious
+     - Top sources carry the whole tail with margin (fold current raised from 7 to 13 units), with one-transistor boosters on the NMOS cascodes to keep the gain.
+     - int1_settle 601.2 ns at slow_hot (1033.6 ns before), margin_ns 323.2 ns, met.
+   * - D4
+     - In P1 the summing-side plate of CINT sat at VCMI - w1/2, near 0 V at the w1 peak, where its switches leak at fast_hot.
+     - serious
+     - Both CINT plates float in P1 behind a P2 transmission gate to OUT, with a 1 pF unit on the summing-side plate to hold the pair against the switch's charge.
+     - int1_leak holds w1 at its peak: rows int1_plate_min and int1_plate_headroom (at least 0.1 V) and int1_cint_loss (at most 0.1 mV a clock). 0.157 V, 0.119 V and 0.052 mV worst, met (before the fix -0.012 V and 13.3 mV at fast_hot). Planted fault jout_pmos_gate must fail int1_plate_min.
+   * - D5
+     - The bias start-up bench could not fail: the 0.5 V dip did not stop the core, leakage started the bare core, and the reference copy had the same start-up.
+     - serious
+     - Dip to 0 V for more than 50 us, release from a clamped zero-current state, a forced copy with its start-up held off, and the start-up device's settled share of the core current.
+     - bias: start_us 0.51 us worst, startup_share 0.0005% worst, met. Planted fault fault_startup_off fails bias_start at slow_cold (release case 1072.7 us). At the other three corners leakage still starts the bare core within 5 us, so the fault is caught at one corner only.
+   * - D6
+     - The clock generator's slow edges set most of the CPU time, and forced 1 ns breakpoints.
+     - serious
+     - Delays driven from existing nodes, LAT from a tap of the non-overlap delay, 106 transistors cut to 80. The breakpoints stay, in one include file.
+     - CPU times in the design notes. mod takes 21 to 24 CPU minutes a run against 10: not met, listed in signoff/pending.
+   * - D7
+     - Each CMFB closes a continuous-time loop through its capacitors, and no bench showed its margin.
+     - serious
+     - None needed in the CMFB, once shown.
+     - cm_loop prints cm_pm_deg for OTA1 (P2 transfer, P1 unity gain) and OTA2 (P1 transfer, P2 hold), row cm_pm at least 60 deg: 65.6 deg worst, met where printed; see signoff/pending for the configurations that print nothing.
+   * - D8
+     - Schematics were typed out by a Python library, and the mod bench named the kit by an absolute path.
+     - minor
+     - Every .sch is its own source with sizing reasons and branch currents beside the devices, and the generators are removed. The kit comes in through $PDK_ROOT.
+     - ``make netlists`` from the .sch files alone.
