@@ -64,10 +64,17 @@ ccomp2 w2n 0 20f
 * Servos idle in the transient therefore feed them through 1 tohm at the park:
 * cmc so the output cm keeps its transient value, the others at their nominal
 * level. Each adds at most 1e-6 s, under 1% of the ccds admittance at the crossover.
-bhn hn_s 0 v = v(xhold) + 1e6 * v(servoon) * (v(xhold) - v(xdut.sn))
+* The summing-node holds also take a differential share, 1e-6 s from each output
+* to its summing node, that returns the output difference to its transient value.
+* Without it that difference rests on picoampere leakage through the open-loop
+* gain and settles over about 1 ms (cint times the gain against 1e-6 s), far past
+* the 10 us transient op that ngspice falls back on when newton fails.
+bhn hn_s 0 v = v(xhold) - v(dhold) + 1e6 * v(servoon) * (v(xhold) - v(dhold) - v(xdut.sn))
 rhn hn_s xdut.sn 1e12
-bhp hp_s 0 v = v(xhold) + 1e6 * v(servoon) * (v(xhold) - v(xdut.sp))
+bhp hp_s 0 v = v(xhold) + v(dhold) + 1e6 * v(servoon) * (v(xhold) + v(dhold) - v(xdut.sp))
 rhp hp_s xdut.sp 1e12
+bdh dhold 0 v = 0.5 * v(servoon) * (v(w2p) - v(w2n) - v(dtarget))
+vdt dtarget 0 0
 vxh xhold_s 0 0.3
 rxh xhold_s xhold 1
 vcmt cmtarget 0 {vdd/2}
@@ -82,9 +89,11 @@ tran 2n 19.0735u
 let vddval = v(vdd)[length(v(vdd)) - 1]
 let vcmval = v(vcm)[length(v(vcm)) - 1]
 let cmtran = (v(w2p)[length(v(vcm)) - 1] + v(w2n)[length(v(vcm)) - 1]) / 2
-echo "transient end: output cm $&cmtran vcm $&vcmval"
+let dmtran = v(w2p)[length(v(vcm)) - 1] - v(w2n)[length(v(vcm)) - 1]
+echo "transient end: output cm $&cmtran vcm $&vcmval, output difference $&dmtran"
 set vddv = "$&vddval"
 set vcmv = "$&vcmval"
+set dmv = "$&dmtran"
 
 * phases parked, reset released, servos on
 alter vrst dc = 0
@@ -93,6 +102,7 @@ alter @vd[pulse] = [ $vddv $vddv 0 2n 2n 1u 2u ]
 alter vdb dc = 0
 alter @vdb[pulse] = [ 0 0 0 2n 2n 1u 2u ]
 alter vcmt dc = $&cmtran
+alter vdt dc = $&dmtran
 let vcmival = v(vcmi)[length(v(vcm)) - 1]
 alter vxh dc = $&vcmival
 alter vsen dc = 1
@@ -117,6 +127,8 @@ alter @vp2eb[pulse] = [ $vddv $vddv 0 2n 2n 1u 2u ]
 op
 let cmop = (v(w2p) + v(w2n)) / 2
 let cmerr = abs(cmop - $vcmv)
+let dmop = v(w2p) - v(w2n)
+let dmerr = abs(dmop - $dmv)
 let margin_m1 = @n.xdut.xota.xm1.nsg13_lv_pmos[vsat]
 let margin_m2 = @n.xdut.xota.xm2.nsg13_lv_pmos[vsat]
 let margin_m3 = @n.xdut.xota.xm3.nsg13_lv_pmos[vsat]
@@ -171,16 +183,17 @@ echo "xm8 $&margin_m8"
 echo "xm9 $&margin_m9"
 echo "xm10 $&margin_m10"
 echo "xm11 $&margin_m11"
-let phasegood = (cmerr lt 0.02) * (abs(v(p1) - $vddv) lt 0.05) * (abs(v(p2) - 0) lt 0.05)
-let opgood = (cmerr lt 0.02) * (margin gt 0) * (abs(v(p1) - $vddv) lt 0.05) * (abs(v(p2) - 0) lt 0.05)
+let phasegood = (cmerr lt 0.02) * (dmerr lt 0.02) * (abs(v(p1) - $vddv) lt 0.05) * (abs(v(p2) - 0) lt 0.05)
+let opgood = (cmerr lt 0.02) * (dmerr lt 0.02) * (margin gt 0) * (abs(v(p1) - $vddv) lt 0.05) * (abs(v(p2) - 0) lt 0.05)
 let marginmv = margin * 1000
 if phasegood
   echo "vdsat_margin_mv = $&marginmv"
 end
 set opgoodv = "$&opgood"
 set cmerrv = "$&cmerr"
+set dmerrv = "$&dmerr"
 set marginv = "$&margin"
-echo "p1 charge transfer: output cm $&cmop, smallest margin $&margin v"
+echo "p1 charge transfer: output cm $&cmop, output difference $&dmop, smallest margin $&margin v"
 ac dec 40 1k 1g
 let loop = -(v(xdut.sn) - v(xdut.sp)) / (v(xdut.gn) - v(xdut.gp))
 let loopmag = abs(loop)
@@ -204,7 +217,7 @@ if report
   echo "pm_deg = $&pm"
   echo "ugf_mhz = $&ugfmhz"
 else
-  echo "p1 charge transfer: not reported, cm error $cmerrv, margin $marginv"
+  echo "p1 charge transfer: not reported, cm error $cmerrv, difference error $dmerrv, margin $marginv"
 end
 
 * park: p2 hold
@@ -227,6 +240,8 @@ alter @vp2eb[pulse] = [ 0 0 0 2n 2n 1u 2u ]
 op
 let cmop = (v(w2p) + v(w2n)) / 2
 let cmerr = abs(cmop - $vcmv)
+let dmop = v(w2p) - v(w2n)
+let dmerr = abs(dmop - $dmv)
 let margin_m1 = @n.xdut.xota.xm1.nsg13_lv_pmos[vsat]
 let margin_m2 = @n.xdut.xota.xm2.nsg13_lv_pmos[vsat]
 let margin_m3 = @n.xdut.xota.xm3.nsg13_lv_pmos[vsat]
@@ -281,16 +296,17 @@ echo "xm8 $&margin_m8"
 echo "xm9 $&margin_m9"
 echo "xm10 $&margin_m10"
 echo "xm11 $&margin_m11"
-let phasegood = (cmerr lt 0.02) * (abs(v(p1) - 0) lt 0.05) * (abs(v(p2) - $vddv) lt 0.05)
-let opgood = (cmerr lt 0.02) * (margin gt 0) * (abs(v(p1) - 0) lt 0.05) * (abs(v(p2) - $vddv) lt 0.05)
+let phasegood = (cmerr lt 0.02) * (dmerr lt 0.02) * (abs(v(p1) - 0) lt 0.05) * (abs(v(p2) - $vddv) lt 0.05)
+let opgood = (cmerr lt 0.02) * (dmerr lt 0.02) * (margin gt 0) * (abs(v(p1) - 0) lt 0.05) * (abs(v(p2) - $vddv) lt 0.05)
 let marginmv = margin * 1000
 if phasegood
   echo "vdsat_margin_mv = $&marginmv"
 end
 set opgoodv = "$&opgood"
 set cmerrv = "$&cmerr"
+set dmerrv = "$&dmerr"
 set marginv = "$&margin"
-echo "p2 hold: output cm $&cmop, smallest margin $&margin v"
+echo "p2 hold: output cm $&cmop, output difference $&dmop, smallest margin $&margin v"
 ac dec 40 1k 1g
 let loop = -(v(xdut.sn) - v(xdut.sp)) / (v(xdut.gn) - v(xdut.gp))
 let loopmag = abs(loop)
@@ -314,7 +330,7 @@ if report
   echo "pm_deg = $&pm"
   echo "ugf_mhz = $&ugfmhz"
 else
-  echo "p2 hold: not reported, cm error $cmerrv, margin $marginv"
+  echo "p2 hold: not reported, cm error $cmerrv, difference error $dmerrv, margin $marginv"
 end
 .endc
 .end
