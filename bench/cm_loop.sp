@@ -89,10 +89,17 @@ bhsn hsn_s 0 v = v(shold) + 1e6 * v(servoon) * (v(shold) - v(xdut1.sn))
 rhsn hsn_s xdut1.sn 1e12
 bhsp hsp_s 0 v = v(shold) + 1e6 * v(servoon) * (v(shold) - v(xdut1.sp))
 rhsp hsp_s xdut1.sp 1e12
-bhgn hgn_s 0 v = v(shold) + 1e6 * v(servoon) * (v(shold) - v(xdut2.sn))
+* OTA2's holds also return its output difference to the transient's value, as
+* in its differential loop bench. Newton fails on this deck, and the 10 us
+* transient op that follows settles the difference only with ten times that
+* bench's gain (10 uS from each output to its summing node). The share sees no
+* common mode, so the cm loop is left as it was.
+bhgn hgn_s 0 v = v(shold) - v(dhold2) + 1e6 * v(servoon) * (v(shold) - v(dhold2) - v(xdut2.sn))
 rhgn hgn_s xdut2.sn 1e12
-bhgp hgp_s 0 v = v(shold) + 1e6 * v(servoon) * (v(shold) - v(xdut2.sp))
+bhgp hgp_s 0 v = v(shold) + v(dhold2) + 1e6 * v(servoon) * (v(shold) + v(dhold2) - v(xdut2.sp))
 rhgp hgp_s xdut2.sp 1e12
+bdh2 dhold2 0 v = 5 * v(servoon) * (v(w2p) - v(w2n) - v(dtarget2))
+vdt2 dtarget2 0 0
 bcm1 cm1_s 0 v = v(vbn) + 1e6 * v(servoon) * ((v(w1p) + v(w1n)) / 2 - v(cmtarget1))
 rcm1 cm1_s cmc1 1e12
 bcm2 cm2_s 0 v = v(vbn) + 1e6 * v(servoon) * ((v(w2p) + v(w2n)) / 2 - v(cmtarget2))
@@ -113,10 +120,12 @@ let vddval = v(vdd)[last]
 let vcmval = v(vcm)[last]
 let cm1tran = (v(w1p)[last] + v(w1n)[last]) / 2
 let cm2tran = (v(w2p)[last] + v(w2n)[last]) / 2
+let dm2tran = v(w2p)[last] - v(w2n)[last]
 let vcmival = v(vcmi)[last]
 echo "transient end: output cm $&cm1tran (ota1) $&cm2tran (ota2), vcm $&vcmval"
 set vddv = "$&vddval"
 set vcmv = "$&vcmval"
+set dm2v = "$&dm2tran"
 
 * reset released, dac parked, servos on at the transient's levels
 alter vrst dc = 0
@@ -126,6 +135,7 @@ alter vdb dc = 0
 alter @vdb[pulse] = [ 0 0 0 2n 2n 1u 2u ]
 alter vct1 dc = $&cm1tran
 alter vct2 dc = $&cm2tran
+alter vdt2 dc = $&dm2tran
 alter vxh dc = $&cm1tran
 alter vsh dc = $&vcmival
 alter vsen dc = 1
@@ -199,13 +209,15 @@ foreach park 2 1
   let cmerr1 = abs((v(w1p) + v(w1n)) / 2 - $vcmv)
   let cmerr2 = abs((v(w2p) + v(w2n)) / 2 - $vcmv)
   let good1 = phases_parked * (cmerr1 lt 0.02) * (margin1 gt 0)
-  let good2 = phases_parked * (cmerr2 lt 0.02) * (margin2 gt 0)
+  let dmerr2 = abs(v(w2p) - v(w2n) - $dm2v)
+  let good2 = phases_parked * (cmerr2 lt 0.02) * (dmerr2 lt 0.02) * (margin2 gt 0)
   set good1v = "$&good1"
   set good2v = "$&good2"
   set cmerr1v = "$&cmerr1"
   set cmerr2v = "$&cmerr2"
   set margin1v = "$&margin1"
   set margin2v = "$&margin2"
+  set dmerr2v = "$&dmerr2"
 
   foreach ota 1 2
     if $ota = 1
@@ -220,6 +232,9 @@ foreach park 2 1
       set marginv = $margin2v
     end
     echo "$name: output cm error $cmerrv V, smallest saturation margin $marginv V"
+    if $ota = 2
+      echo "$name: output difference error $dmerr2v V"
+    end
 
     * series voltage injection
     alter @vbrk{$ota}[acmag] = 1
