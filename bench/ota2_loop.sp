@@ -95,6 +95,11 @@ set vddv = "$&vddval"
 set vcmv = "$&vcmval"
 set dmv = "$&dmtran"
 
+* Newton often fails at the parks, also on the op that each ac recomputes. The
+* transient op that follows must outlast the held nodes' microsecond settling,
+* or the ac is taken at another point than the one checked.
+optran 1 1 1 1u 100u 0
+
 * phases parked, reset released, servos on
 alter vrst dc = 0
 alter vd dc = $vddv
