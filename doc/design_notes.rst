@@ -66,16 +66,15 @@ Cause: VBPC is one resistor drop and one diode below VDD, and the drop grows wit
 bias current, which is 5.1 uA at fast_hot against 2.5 uA at typ. The 130 um resistor
 chosen for slow_cold leaves the PMOS cascodes XM6 and XM7 14 to 18 mV in triode at
 1.32 V, so ota1_ac, ota1_loop and noise refuse the operating point there, and OTA2
-misses its common mode by 19.8 mV. Fix: open. VBPC needs a reference that follows the
-cascode's own saturation voltage instead of a fixed resistor. The rows stand in
-signoff/pending.
+misses its common mode by 19.8 mV. Fix: the wide-swing cascode bias of the note
+"Cascode bias that did not track the OTA devices" below.
 
 int1 settling and OTA1 gain at slow_hot
 ---------------------------------------
 Cause: at 85 C on the slow process OTA1 has 55.8 dB of gain (60 required) and 6.1 MHz of
 gain-bandwidth, and int1 takes 1033.6 ns to settle to 0.1% against 954 ns, 107 ns after
-int2's sample has opened. Fix: open, with the corners in the next step. OTA1 needs more
-gain at 85 C and a faster transfer (more tail current or less load on OUT).
+int2's sample has opened. Fix: the current split and boosters of the notes "OTA1 gain
+lost to the current split" and "Booster doublet in the settling window" below.
 
 Whole-modulator transient stops with a time step too small
 ----------------------------------------------------------
@@ -304,3 +303,99 @@ Fix: the buffer is driven by DOUT in the kit's port order, on a supply of its ow
 standard cells come in through $PDK_ROOT in the configuration. power_uw at typ fell to
 141.7 uW with the core as it stood then (mod at typ, schematic), and DOUT's worst levels
 are project rows.
+
+Unsettled operating point at OTA2's P1-transfer park
+----------------------------------------------------
+Cause: in the parked P1 transfer each OTA2 summing node is held only through a 1 TOhm
+servo, so the output difference is set by the open-loop gain acting on leakage and
+settles with a time constant near CINT A / G, about 1 ms at slow_cold. There the DC
+operating point fails, and ngspice's 10 us transient fallback left -0.21 V of output
+difference, which put cascode XM6 19.4 mV in triode, so ota2_loop printed no phase margin
+for that configuration. An 8 ms transient operating point gives the true point: -4.5 mV
+of output difference and 58.6 mV of margin. The same fallback refused OTA2's P1 transfer
+in cm_loop at slow_cold and slow_hot. ngspice also recomputes the operating point for each
+ac analysis, so the loop gain was first read at another point than the one checked
+(126.3 deg at 8.1 MHz against 115.9 deg at 6.9 MHz).
+Fix: the summing-node holds take a differential share that servos the output difference
+to its value at the end of the clocked transient (1 uS in ota2_loop, 10 uS in cm_loop),
+both benches print nothing for OTA2 when that value is missed by 20 mV, and the ota2_loop
+parks use a 100 us transient fallback. OTA2 then reads 58.6 mV at slow_cold, and cm_loop
+prints all 16 configurations.
+
+Crossings of the specification's ranges
+---------------------------------------
+Each block's shortest bench was run once at the crossings of the supply, temperature and
+passive ranges with ``make crossings`` (``signoff sim sweeps/crossings.toml ...``,
+schematic, 2026-12-24), and ota2_loop again after its park was mended. slow_cold is the
+specification's own corner. bcs and wcs name the resistor and capacitor corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - process, supply, temperature, passives
+     - result
+   * - slow_cold
+     - ss, 1.08 V, -40 C, wcs
+     - every bench met (OTA1 gain 68.8 dB, int1_settle 588.5 ns)
+   * - fast_hot_low
+     - ff, 1.08 V, 85 C, bcs
+     - OTA1's PMOS cascodes 10.4 mV in triode and OTA2's 27.9 mV, so ota1_ac and ota2_loop print no gain or margin; int1_settle 2573.4 ns; bias, clkgen, comp, cmfb, switch and int2_sign met
+   * - slow_bcs_cold
+     - ss, 1.08 V, -40 C, bcs
+     - every bench met (OTA1 67.8 dB, int1_settle 425.4 ns, early opening 6.1 ns)
+   * - slow_bcs_hot
+     - ss, 1.08 V, 85 C, bcs
+     - OTA1 gain 56.5 dB, OTA1 and OTA2 PMOS cascode margins 26.7 and 36.5 mV, int1_settle 944.1 ns with margin_ns -11.3; the others met
+   * - fast_wcs_hot
+     - ff, 1.32 V, 85 C, wcs
+     - every bench met (OTA1 65.9 dB, early opening 8.6 ns)
+   * - fast_wcs_cold
+     - ff, 1.32 V, -40 C, wcs
+     - every bench met (OTA1 72.4 dB)
+
+Cause of the two misses: the PMOS window at 1.08 V and 85 C (output at VCM, top source
+and cascode together) leaves about 0.17 V of saturation margin to share, and VBPC's
+self-cascode replica moves that share from the top source to the cascode by about 0.26 V
+between -40 and 85 C (top 56 mV and cascode 255 mV at slow_cold, 178 mV and -10 mV at
+fast_hot_low). No constant shift of VBPC serves both ends, so the replica's temperature
+slope must follow the top source's saturation voltage. Fix: open, listed in
+signoff/pending with both crossings.
+
+CPU time after the clock generator rework
+-----------------------------------------
+User time of ngspice, one thread (``/usr/bin/time signoff sim signoff/papsd2.toml
+BENCH``, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - CPU time
+   * - mod
+     - 1264 s at typ, 1441 s slow_cold, 1401 s slow_hot, 1336 s fast_hot (core before the
+       rework; about 28 min a run before the clock generator change)
+   * - int1_offset
+     - 37 s a sample at typ, 75 s at slow_cold (93 s before)
+   * - int1_settle
+     - 216 to 243 s for the four corners
+   * - cm_loop
+     - 190 to 230 s for the four corners
+   * - int1_leak
+     - 233 s for the four corners
+   * - ota1_loop
+     - 136 to 154 s for the four corners
+   * - cmfb
+     - 106 to 117 s for the four corners
+   * - ota1_ac
+     - 90 s for the four corners
+   * - noise
+     - 79 s for the four corners
+   * - ota2_loop
+     - 59 to 63 s for the four corners
+   * - clkgen
+     - 33 s for the four corners (45 s before)
+   * - bias
+     - 24 s for the four corners
+
+mod still misses its 10-minute budget, which stands in signoff/pending as cpu_mod.
