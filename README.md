@@ -33,9 +33,9 @@ input x is 0.5 + x / 0.4 V.
 Figures are from the schematic (no layout is drawn yet), at the four corners of the
 specification, from the runs `signoff sim signoff/papsd2.toml BENCH --corner
 typ,slow_cold,slow_hot,fast_hot` of 2026-12-24 on this design (mod all four corners;
-ota2_loop and cm_loop after the OTA2 park was mended). int1_offset is from a run of 6
-seeds a corner (`--samples 6`); the sign-off run takes 40. A dash means the corner is
-not judged for that row.
+ota2_loop and cm_loop after the OTA2 park was mended). int1_offset is from the sign-off
+run `make test` of the same day, over its 40 seeds. A dash means the corner is not judged
+for that row.
 
 | row | limit | typ | slow_cold | slow_hot | fast_hot | state |
 |---|---|---|---|---|---|---|
@@ -46,7 +46,7 @@ not judged for that row.
 | ota1_pm, worst of P2 transfer and P1 unity gain (deg) | >= 60 | 92.1 | 94.1 | 93.9 | 91.8 | met |
 | ota2_pm, worst of P1 transfer and P2 hold (deg) | >= 60 | 94.0 | 93.3 | 92.4 | 94.1 | met |
 | int1_settle (ns) | <= 954 | (701.6) | 588.5 | 601.2 | (919.8) | met |
-| int1_offset, mean + 3 sigma (mV) | +-2 | - | -0.05 to 0.08 | 0.48 to 0.74 | - | met |
+| int1_offset, mean + 3 sigma (mV) | +-2 | - | -0.09 to 0.09 | 0.46 to 0.70 | - | met |
 | cm_settle (mV) | <= 20 | 1.3 | 3.1 | 1.9 | 2.1 | met |
 | bias_start (us) | <= 50 | 0.30 | 0.51 | 0.34 | 0.23 | met |
 | noise, estimate (uVrms, stretch) | <= 15 | 6.9 | 6.2 | 7.8 | 7.6 | met |
