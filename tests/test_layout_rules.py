@@ -79,15 +79,15 @@ def test_no_tie_is_a_violation_without_a_distance(tmp_path):
     assert result['lu_b_violations'] == 1
 
 
-@pytest.mark.parametrize('rule, layer, width, run, space, limit', [
-    ('m1_e', 'Metal1', 0.5, 2, None, 0.22),
-    ('mn_e', 'Metal3', 0.5, 2, None, 0.24),
-    ('mn_e', 'Metal5', 0.5, 2, None, 0.24),
-    ('m1_f', 'Metal1', 11, 11, None, 0.6),
-    ('mn_f', 'Metal2', 11, 11, None, 0.6),
-    ('tm2_br', 'TopMetal2', 6, 60, None, 5.0),
+@pytest.mark.parametrize('rule, layer, width, run, limit', [
+    ('m1_e', 'Metal1', 0.5, 2, 0.22),
+    ('mn_e', 'Metal3', 0.5, 2, 0.24),
+    ('mn_e', 'Metal5', 0.5, 2, 0.24),
+    ('m1_f', 'Metal1', 11, 11, 0.6),
+    ('mn_f', 'Metal2', 11, 11, 0.6),
+    ('tm2_br', 'TopMetal2', 6, 60, 5.0),
 ])
-def test_wide_space_both_sides_of_the_limit(tmp_path, rule, layer, width, run, space, limit):
+def test_wide_space_both_sides_of_the_limit(tmp_path, rule, layer, width, run, limit):
     narrow = 0.2 if layer != 'TopMetal2' else 2
     close = figures(write(tmp_path / 'close.gds', BASE + wires(layer, width, run, limit - 0.01, narrow)))
     clear = figures(write(tmp_path / 'clear.gds', BASE + wires(layer, width, run, limit + 0.01, narrow)))
