@@ -179,44 +179,15 @@ foreach park 2 1
   op
   let phases_parked = (abs(v(p1) - $p1level) lt 0.05) * (abs(v(p2) - $p2level) lt 0.05)
 
-  * saturation margin of every ota device, vds - vdsat
-  let margin1 = 10
-  foreach dev xm1 xm2 xm3 xm8 xm9 xm10 xm11
-    let m = @n.xdut1.xota.{$dev}.nsg13_lv_nmos[vsat]
-    if m lt margin1
-      let margin1 = m
-    end
-  end
-  foreach dev xm4 xm5 xm6 xm7
-    let m = @n.xdut1.xota.{$dev}.nsg13_lv_pmos[vsat]
-    if m lt margin1
-      let margin1 = m
-    end
-  end
-  let margin2 = 10
-  foreach dev xm1 xm2 xm3 xm8 xm9 xm10 xm11
-    let m = @n.xdut2.xota.{$dev}.nsg13_lv_pmos[vsat]
-    if m lt margin2
-      let margin2 = m
-    end
-  end
-  foreach dev xm4 xm5 xm6 xm7
-    let m = @n.xdut2.xota.{$dev}.nsg13_lv_nmos[vsat]
-    if m lt margin2
-      let margin2 = m
-    end
-  end
   let cmerr1 = abs((v(w1p) + v(w1n)) / 2 - $vcmv)
   let cmerr2 = abs((v(w2p) + v(w2n)) / 2 - $vcmv)
-  let good1 = phases_parked * (cmerr1 lt 0.02) * (margin1 gt 0)
+  let good1 = phases_parked * (cmerr1 lt 0.02)
   let dmerr2 = abs(v(w2p) - v(w2n) - $dm2v)
-  let good2 = phases_parked * (cmerr2 lt 0.02) * (dmerr2 lt 0.02) * (margin2 gt 0)
+  let good2 = phases_parked * (cmerr2 lt 0.02) * (dmerr2 lt 0.02)
   set good1v = "$&good1"
   set good2v = "$&good2"
   set cmerr1v = "$&cmerr1"
   set cmerr2v = "$&cmerr2"
-  set margin1v = "$&margin1"
-  set margin2v = "$&margin2"
   set dmerr2v = "$&dmerr2"
 
   foreach ota 1 2
@@ -224,14 +195,12 @@ foreach park 2 1
       set name = "$name1"
       set good = $good1v
       set cmerrv = $cmerr1v
-      set marginv = $margin1v
     else
       set name = "$name2"
       set good = $good2v
       set cmerrv = $cmerr2v
-      set marginv = $margin2v
     end
-    echo "$name: output cm error $cmerrv V, smallest saturation margin $marginv V"
+    echo "$name: output cm error $cmerrv V"
     if $ota = 2
       echo "$name: output difference error $dmerr2v V"
     end

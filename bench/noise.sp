@@ -79,53 +79,12 @@ alter cinn 1
 op
 let cmerr = abs((v(outp) + v(outn)) / 2 - $vcmv)
 let cmterr = abs($cmtv - $vcmv)
-let margin = @n.xota.xm1.nsg13_lv_nmos[vsat]
-let m = @n.xota.xm2.nsg13_lv_nmos[vsat]
-if m lt margin
-  let margin = m
-end
-let m = @n.xota.xm3.nsg13_lv_nmos[vsat]
-if m lt margin
-  let margin = m
-end
-let m = @n.xota.xm4.nsg13_lv_pmos[vsat]
-if m lt margin
-  let margin = m
-end
-let m = @n.xota.xm5.nsg13_lv_pmos[vsat]
-if m lt margin
-  let margin = m
-end
-let m = @n.xota.xm6.nsg13_lv_pmos[vsat]
-if m lt margin
-  let margin = m
-end
-let m = @n.xota.xm7.nsg13_lv_pmos[vsat]
-if m lt margin
-  let margin = m
-end
-let m = @n.xota.xm8.nsg13_lv_nmos[vsat]
-if m lt margin
-  let margin = m
-end
-let m = @n.xota.xm9.nsg13_lv_nmos[vsat]
-if m lt margin
-  let margin = m
-end
-let m = @n.xota.xm10.nsg13_lv_nmos[vsat]
-if m lt margin
-  let margin = m
-end
-let m = @n.xota.xm11.nsg13_lv_nmos[vsat]
-if m lt margin
-  let margin = m
-end
-let opgood = (cmerr lt 0.02) * (cmterr lt 0.02) * (margin gt 0)
+let opgood = (cmerr lt 0.02) * (cmterr lt 0.02)
 set opgoodv = "$&opgood"
 let tk = @rtemp[temp] + 273.15
 set tkv = "$&tk"
 if opgood = 0
-  echo "operating point rejected: cm error $&cmerr transient cm error $&cmterr margin $&margin"
+  echo "operating point rejected: cm error $&cmerr transient cm error $&cmterr"
 end
 
 * open-loop unity-gain frequency

@@ -77,90 +77,14 @@ let cmop = (v(outp) + v(outn)) / 2
 let cmerr = abs(cmop - $vcmv)
 let cmterr = abs($cmtv - $vcmv)
 let tailvds = v(xamp.xota.tail)
-let margin_m1 = @n.xamp.xota.xm1.nsg13_lv_nmos[vsat]
-let margin_m2 = @n.xamp.xota.xm2.nsg13_lv_nmos[vsat]
-let margin_m3 = @n.xamp.xota.xm3.nsg13_lv_nmos[vsat]
-let margin_m4 = @n.xamp.xota.xm4.nsg13_lv_pmos[vsat]
-let margin_m5 = @n.xamp.xota.xm5.nsg13_lv_pmos[vsat]
-let margin_m6 = @n.xamp.xota.xm6.nsg13_lv_pmos[vsat]
-let margin_m7 = @n.xamp.xota.xm7.nsg13_lv_pmos[vsat]
-let margin_m8 = @n.xamp.xota.xm8.nsg13_lv_nmos[vsat]
-let margin_m9 = @n.xamp.xota.xm9.nsg13_lv_nmos[vsat]
-let margin_m10 = @n.xamp.xota.xm10.nsg13_lv_nmos[vsat]
-let margin_m11 = @n.xamp.xota.xm11.nsg13_lv_nmos[vsat]
-let margin_m12 = @n.xamp.xota.xm12.nsg13_lv_nmos[vsat]
-let margin_m13 = @n.xamp.xota.xm13.nsg13_lv_nmos[vsat]
-let margin_m14 = @n.xamp.xota.xm14.nsg13_lv_pmos[vsat]
-let margin_m15 = @n.xamp.xota.xm15.nsg13_lv_pmos[vsat]
-let margin = margin_m1
-if margin_m2 lt margin
-  let margin = margin_m2
-end
-if margin_m3 lt margin
-  let margin = margin_m3
-end
-if margin_m4 lt margin
-  let margin = margin_m4
-end
-if margin_m5 lt margin
-  let margin = margin_m5
-end
-if margin_m6 lt margin
-  let margin = margin_m6
-end
-if margin_m7 lt margin
-  let margin = margin_m7
-end
-if margin_m8 lt margin
-  let margin = margin_m8
-end
-if margin_m9 lt margin
-  let margin = margin_m9
-end
-if margin_m10 lt margin
-  let margin = margin_m10
-end
-if margin_m11 lt margin
-  let margin = margin_m11
-end
-if margin_m12 lt margin
-  let margin = margin_m12
-end
-if margin_m13 lt margin
-  let margin = margin_m13
-end
-if margin_m14 lt margin
-  let margin = margin_m14
-end
-if margin_m15 lt margin
-  let margin = margin_m15
-end
-echo "vds - vdsat per device (v)"
-echo "xm1 $&margin_m1"
-echo "xm2 $&margin_m2"
-echo "xm3 $&margin_m3"
-echo "xm4 $&margin_m4"
-echo "xm5 $&margin_m5"
-echo "xm6 $&margin_m6"
-echo "xm7 $&margin_m7"
-echo "xm8 $&margin_m8"
-echo "xm9 $&margin_m9"
-echo "xm10 $&margin_m10"
-echo "xm11 $&margin_m11"
-echo "xm12 $&margin_m12"
-echo "xm13 $&margin_m13"
-echo "xm14 $&margin_m14"
-echo "xm15 $&margin_m15"
-let opgood = (cmerr lt 0.02) * (cmterr lt 0.02) * (margin gt 0)
-let marginmv = margin * 1000
-if (cmerr lt 0.02) * (cmterr lt 0.02)
-  echo "vdsat_margin_mv = $&marginmv"
+let opgood = (cmerr lt 0.02) * (cmterr lt 0.02)
+if opgood
+  show n : vsat vgs ids > sat_op.txt
 end
 set opgoodv = "$&opgood"
 set tailv = "$&tailvds"
-set marginv = "$&marginmv"
 if opgood = 0
-  echo "operating point rejected: cm error $&cmerr transient cm error $&cmterr margin $&margin"
+  echo "operating point rejected: cm error $&cmerr transient cm error $&cmterr"
 end
 
 * gain at zero swing and gbw

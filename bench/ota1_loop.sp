@@ -124,90 +124,13 @@ alter @vp2eb[pulse] = [ 0 0 0 2n 2n 1u 2u ]
 op
 let cmop = (v(w1p) + v(w1n)) / 2
 let cmerr = abs(cmop - $vcmv)
-let margin_m1 = @n.xdut.xota.xm1.nsg13_lv_nmos[vsat]
-let margin_m2 = @n.xdut.xota.xm2.nsg13_lv_nmos[vsat]
-let margin_m3 = @n.xdut.xota.xm3.nsg13_lv_nmos[vsat]
-let margin_m4 = @n.xdut.xota.xm4.nsg13_lv_pmos[vsat]
-let margin_m5 = @n.xdut.xota.xm5.nsg13_lv_pmos[vsat]
-let margin_m6 = @n.xdut.xota.xm6.nsg13_lv_pmos[vsat]
-let margin_m7 = @n.xdut.xota.xm7.nsg13_lv_pmos[vsat]
-let margin_m8 = @n.xdut.xota.xm8.nsg13_lv_nmos[vsat]
-let margin_m9 = @n.xdut.xota.xm9.nsg13_lv_nmos[vsat]
-let margin_m10 = @n.xdut.xota.xm10.nsg13_lv_nmos[vsat]
-let margin_m11 = @n.xdut.xota.xm11.nsg13_lv_nmos[vsat]
-let margin_m12 = @n.xdut.xota.xm12.nsg13_lv_nmos[vsat]
-let margin_m13 = @n.xdut.xota.xm13.nsg13_lv_nmos[vsat]
-let margin_m14 = @n.xdut.xota.xm14.nsg13_lv_pmos[vsat]
-let margin_m15 = @n.xdut.xota.xm15.nsg13_lv_pmos[vsat]
-let margin = margin_m1
-if margin_m2 lt margin
-  let margin = margin_m2
-end
-if margin_m3 lt margin
-  let margin = margin_m3
-end
-if margin_m4 lt margin
-  let margin = margin_m4
-end
-if margin_m5 lt margin
-  let margin = margin_m5
-end
-if margin_m6 lt margin
-  let margin = margin_m6
-end
-if margin_m7 lt margin
-  let margin = margin_m7
-end
-if margin_m8 lt margin
-  let margin = margin_m8
-end
-if margin_m9 lt margin
-  let margin = margin_m9
-end
-if margin_m10 lt margin
-  let margin = margin_m10
-end
-if margin_m11 lt margin
-  let margin = margin_m11
-end
-if margin_m12 lt margin
-  let margin = margin_m12
-end
-if margin_m13 lt margin
-  let margin = margin_m13
-end
-if margin_m14 lt margin
-  let margin = margin_m14
-end
-if margin_m15 lt margin
-  let margin = margin_m15
-end
-echo "vds - vdsat per device (v)"
-echo "xm1 $&margin_m1"
-echo "xm2 $&margin_m2"
-echo "xm3 $&margin_m3"
-echo "xm4 $&margin_m4"
-echo "xm5 $&margin_m5"
-echo "xm6 $&margin_m6"
-echo "xm7 $&margin_m7"
-echo "xm8 $&margin_m8"
-echo "xm9 $&margin_m9"
-echo "xm10 $&margin_m10"
-echo "xm11 $&margin_m11"
-echo "xm12 $&margin_m12"
-echo "xm13 $&margin_m13"
-echo "xm14 $&margin_m14"
-echo "xm15 $&margin_m15"
 let phasegood = (cmerr lt 0.02) * (abs(v(p1) - 0) lt 0.05) * (abs(v(p2) - $vddv) lt 0.05)
-let opgood = (cmerr lt 0.02) * (margin gt 0) * (abs(v(p1) - 0) lt 0.05) * (abs(v(p2) - $vddv) lt 0.05)
-let marginmv = margin * 1000
 if phasegood
-  echo "vdsat_margin_mv = $&marginmv"
+  show n : vsat vgs ids > sat_p2.txt
 end
-set opgoodv = "$&opgood"
+set opgoodv = "$&phasegood"
 set cmerrv = "$&cmerr"
-set marginv = "$&margin"
-echo "p2 charge transfer: output cm $&cmop, smallest margin $&margin v"
+echo "p2 charge transfer: output cm $&cmop"
 ac dec 40 1k 1g
 let loop = -(v(xdut.xn) - v(xdut.xp)) / (v(xdut.gn) - v(xdut.gp))
 let loopmag = abs(loop)
@@ -231,7 +154,7 @@ if report
   echo "pm_deg = $&pm"
   echo "ugf_mhz = $&ugfmhz"
 else
-  echo "p2 charge transfer: not reported, cm error $cmerrv, margin $marginv"
+  echo "p2 charge transfer: not reported, cm error $cmerrv"
 end
 
 * park: p1 unity gain
@@ -254,90 +177,13 @@ alter @vp2eb[pulse] = [ $vddv $vddv 0 2n 2n 1u 2u ]
 op
 let cmop = (v(w1p) + v(w1n)) / 2
 let cmerr = abs(cmop - $vcmv)
-let margin_m1 = @n.xdut.xota.xm1.nsg13_lv_nmos[vsat]
-let margin_m2 = @n.xdut.xota.xm2.nsg13_lv_nmos[vsat]
-let margin_m3 = @n.xdut.xota.xm3.nsg13_lv_nmos[vsat]
-let margin_m4 = @n.xdut.xota.xm4.nsg13_lv_pmos[vsat]
-let margin_m5 = @n.xdut.xota.xm5.nsg13_lv_pmos[vsat]
-let margin_m6 = @n.xdut.xota.xm6.nsg13_lv_pmos[vsat]
-let margin_m7 = @n.xdut.xota.xm7.nsg13_lv_pmos[vsat]
-let margin_m8 = @n.xdut.xota.xm8.nsg13_lv_nmos[vsat]
-let margin_m9 = @n.xdut.xota.xm9.nsg13_lv_nmos[vsat]
-let margin_m10 = @n.xdut.xota.xm10.nsg13_lv_nmos[vsat]
-let margin_m11 = @n.xdut.xota.xm11.nsg13_lv_nmos[vsat]
-let margin_m12 = @n.xdut.xota.xm12.nsg13_lv_nmos[vsat]
-let margin_m13 = @n.xdut.xota.xm13.nsg13_lv_nmos[vsat]
-let margin_m14 = @n.xdut.xota.xm14.nsg13_lv_pmos[vsat]
-let margin_m15 = @n.xdut.xota.xm15.nsg13_lv_pmos[vsat]
-let margin = margin_m1
-if margin_m2 lt margin
-  let margin = margin_m2
-end
-if margin_m3 lt margin
-  let margin = margin_m3
-end
-if margin_m4 lt margin
-  let margin = margin_m4
-end
-if margin_m5 lt margin
-  let margin = margin_m5
-end
-if margin_m6 lt margin
-  let margin = margin_m6
-end
-if margin_m7 lt margin
-  let margin = margin_m7
-end
-if margin_m8 lt margin
-  let margin = margin_m8
-end
-if margin_m9 lt margin
-  let margin = margin_m9
-end
-if margin_m10 lt margin
-  let margin = margin_m10
-end
-if margin_m11 lt margin
-  let margin = margin_m11
-end
-if margin_m12 lt margin
-  let margin = margin_m12
-end
-if margin_m13 lt margin
-  let margin = margin_m13
-end
-if margin_m14 lt margin
-  let margin = margin_m14
-end
-if margin_m15 lt margin
-  let margin = margin_m15
-end
-echo "vds - vdsat per device (v)"
-echo "xm1 $&margin_m1"
-echo "xm2 $&margin_m2"
-echo "xm3 $&margin_m3"
-echo "xm4 $&margin_m4"
-echo "xm5 $&margin_m5"
-echo "xm6 $&margin_m6"
-echo "xm7 $&margin_m7"
-echo "xm8 $&margin_m8"
-echo "xm9 $&margin_m9"
-echo "xm10 $&margin_m10"
-echo "xm11 $&margin_m11"
-echo "xm12 $&margin_m12"
-echo "xm13 $&margin_m13"
-echo "xm14 $&margin_m14"
-echo "xm15 $&margin_m15"
 let phasegood = (cmerr lt 0.02) * (abs(v(p1) - $vddv) lt 0.05) * (abs(v(p2) - 0) lt 0.05)
-let opgood = (cmerr lt 0.02) * (margin gt 0) * (abs(v(p1) - $vddv) lt 0.05) * (abs(v(p2) - 0) lt 0.05)
-let marginmv = margin * 1000
 if phasegood
-  echo "vdsat_margin_mv = $&marginmv"
+  show n : vsat vgs ids > sat_p1.txt
 end
-set opgoodv = "$&opgood"
+set opgoodv = "$&phasegood"
 set cmerrv = "$&cmerr"
-set marginv = "$&margin"
-echo "p1 unity gain: output cm $&cmop, smallest margin $&margin v"
+echo "p1 unity gain: output cm $&cmop"
 ac dec 40 1k 1g
 let loop = -(v(xdut.xn) - v(xdut.xp)) / (v(xdut.gn) - v(xdut.gp))
 let loopmag = abs(loop)
@@ -361,7 +207,7 @@ if report
   echo "pm_deg = $&pm"
   echo "ugf_mhz = $&ugfmhz"
 else
-  echo "p1 unity gain: not reported, cm error $cmerrv, margin $marginv"
+  echo "p1 unity gain: not reported, cm error $cmerrv"
 end
 .endc
 .end

@@ -134,71 +134,14 @@ let cmop = (v(w2p) + v(w2n)) / 2
 let cmerr = abs(cmop - $vcmv)
 let dmop = v(w2p) - v(w2n)
 let dmerr = abs(dmop - $dmv)
-let margin_m1 = @n.xdut.xota.xm1.nsg13_lv_pmos[vsat]
-let margin_m2 = @n.xdut.xota.xm2.nsg13_lv_pmos[vsat]
-let margin_m3 = @n.xdut.xota.xm3.nsg13_lv_pmos[vsat]
-let margin_m4 = @n.xdut.xota.xm4.nsg13_lv_nmos[vsat]
-let margin_m5 = @n.xdut.xota.xm5.nsg13_lv_nmos[vsat]
-let margin_m6 = @n.xdut.xota.xm6.nsg13_lv_nmos[vsat]
-let margin_m7 = @n.xdut.xota.xm7.nsg13_lv_nmos[vsat]
-let margin_m8 = @n.xdut.xota.xm8.nsg13_lv_pmos[vsat]
-let margin_m9 = @n.xdut.xota.xm9.nsg13_lv_pmos[vsat]
-let margin_m10 = @n.xdut.xota.xm10.nsg13_lv_pmos[vsat]
-let margin_m11 = @n.xdut.xota.xm11.nsg13_lv_pmos[vsat]
-let margin = margin_m1
-if margin_m2 lt margin
-  let margin = margin_m2
-end
-if margin_m3 lt margin
-  let margin = margin_m3
-end
-if margin_m4 lt margin
-  let margin = margin_m4
-end
-if margin_m5 lt margin
-  let margin = margin_m5
-end
-if margin_m6 lt margin
-  let margin = margin_m6
-end
-if margin_m7 lt margin
-  let margin = margin_m7
-end
-if margin_m8 lt margin
-  let margin = margin_m8
-end
-if margin_m9 lt margin
-  let margin = margin_m9
-end
-if margin_m10 lt margin
-  let margin = margin_m10
-end
-if margin_m11 lt margin
-  let margin = margin_m11
-end
-echo "vds - vdsat per device (v)"
-echo "xm1 $&margin_m1"
-echo "xm2 $&margin_m2"
-echo "xm3 $&margin_m3"
-echo "xm4 $&margin_m4"
-echo "xm5 $&margin_m5"
-echo "xm6 $&margin_m6"
-echo "xm7 $&margin_m7"
-echo "xm8 $&margin_m8"
-echo "xm9 $&margin_m9"
-echo "xm10 $&margin_m10"
-echo "xm11 $&margin_m11"
 let phasegood = (cmerr lt 0.02) * (dmerr lt 0.02) * (abs(v(p1) - $vddv) lt 0.05) * (abs(v(p2) - 0) lt 0.05)
-let opgood = (cmerr lt 0.02) * (dmerr lt 0.02) * (margin gt 0) * (abs(v(p1) - $vddv) lt 0.05) * (abs(v(p2) - 0) lt 0.05)
-let marginmv = margin * 1000
 if phasegood
-  echo "vdsat_margin_mv = $&marginmv"
+  show n : vsat vgs ids > sat_p1.txt
 end
-set opgoodv = "$&opgood"
+set opgoodv = "$&phasegood"
 set cmerrv = "$&cmerr"
 set dmerrv = "$&dmerr"
-set marginv = "$&margin"
-echo "p1 charge transfer: output cm $&cmop, output difference $&dmop, smallest margin $&margin v"
+echo "p1 charge transfer: output cm $&cmop, output difference $&dmop"
 ac dec 40 1k 1g
 let loop = -(v(xdut.sn) - v(xdut.sp)) / (v(xdut.gn) - v(xdut.gp))
 let loopmag = abs(loop)
@@ -222,7 +165,7 @@ if report
   echo "pm_deg = $&pm"
   echo "ugf_mhz = $&ugfmhz"
 else
-  echo "p1 charge transfer: not reported, cm error $cmerrv, difference error $dmerrv, margin $marginv"
+  echo "p1 charge transfer: not reported, cm error $cmerrv, difference error $dmerrv"
 end
 
 * park: p2 hold
@@ -247,71 +190,14 @@ let cmop = (v(w2p) + v(w2n)) / 2
 let cmerr = abs(cmop - $vcmv)
 let dmop = v(w2p) - v(w2n)
 let dmerr = abs(dmop - $dmv)
-let margin_m1 = @n.xdut.xota.xm1.nsg13_lv_pmos[vsat]
-let margin_m2 = @n.xdut.xota.xm2.nsg13_lv_pmos[vsat]
-let margin_m3 = @n.xdut.xota.xm3.nsg13_lv_pmos[vsat]
-let margin_m4 = @n.xdut.xota.xm4.nsg13_lv_nmos[vsat]
-let margin_m5 = @n.xdut.xota.xm5.nsg13_lv_nmos[vsat]
-let margin_m6 = @n.xdut.xota.xm6.nsg13_lv_nmos[vsat]
-let margin_m7 = @n.xdut.xota.xm7.nsg13_lv_nmos[vsat]
-let margin_m8 = @n.xdut.xota.xm8.nsg13_lv_pmos[vsat]
-let margin_m9 = @n.xdut.xota.xm9.nsg13_lv_pmos[vsat]
-let margin_m10 = @n.xdut.xota.xm10.nsg13_lv_pmos[vsat]
-let margin_m11 = @n.xdut.xota.xm11.nsg13_lv_pmos[vsat]
-let margin = margin_m1
-if margin_m2 lt margin
-  let margin = margin_m2
-end
-if margin_m3 lt margin
-  let margin = margin_m3
-end
-if margin_m4 lt margin
-  let margin = margin_m4
-end
-if margin_m5 lt margin
-  let margin = margin_m5
-end
-if margin_m6 lt margin
-  let margin = margin_m6
-end
-if margin_m7 lt margin
-  let margin = margin_m7
-end
-if margin_m8 lt margin
-  let margin = margin_m8
-end
-if margin_m9 lt margin
-  let margin = margin_m9
-end
-if margin_m10 lt margin
-  let margin = margin_m10
-end
-if margin_m11 lt margin
-  let margin = margin_m11
-end
-echo "vds - vdsat per device (v)"
-echo "xm1 $&margin_m1"
-echo "xm2 $&margin_m2"
-echo "xm3 $&margin_m3"
-echo "xm4 $&margin_m4"
-echo "xm5 $&margin_m5"
-echo "xm6 $&margin_m6"
-echo "xm7 $&margin_m7"
-echo "xm8 $&margin_m8"
-echo "xm9 $&margin_m9"
-echo "xm10 $&margin_m10"
-echo "xm11 $&margin_m11"
 let phasegood = (cmerr lt 0.02) * (dmerr lt 0.02) * (abs(v(p1) - 0) lt 0.05) * (abs(v(p2) - $vddv) lt 0.05)
-let opgood = (cmerr lt 0.02) * (dmerr lt 0.02) * (margin gt 0) * (abs(v(p1) - 0) lt 0.05) * (abs(v(p2) - $vddv) lt 0.05)
-let marginmv = margin * 1000
 if phasegood
-  echo "vdsat_margin_mv = $&marginmv"
+  show n : vsat vgs ids > sat_p2.txt
 end
-set opgoodv = "$&opgood"
+set opgoodv = "$&phasegood"
 set cmerrv = "$&cmerr"
 set dmerrv = "$&dmerr"
-set marginv = "$&margin"
-echo "p2 hold: output cm $&cmop, output difference $&dmop, smallest margin $&margin v"
+echo "p2 hold: output cm $&cmop, output difference $&dmop"
 ac dec 40 1k 1g
 let loop = -(v(xdut.sn) - v(xdut.sp)) / (v(xdut.gn) - v(xdut.gp))
 let loopmag = abs(loop)
@@ -335,7 +221,7 @@ if report
   echo "pm_deg = $&pm"
   echo "ugf_mhz = $&ugfmhz"
 else
-  echo "p2 hold: not reported, cm error $cmerrv, difference error $dmerrv, margin $marginv"
+  echo "p2 hold: not reported, cm error $cmerrv, difference error $dmerrv"
 end
 .endc
 .end

@@ -1,0 +1,101 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from tools.saturation import ShowError, parse, worst
+
+SCRIPT = Path(__file__).resolve().parent.parent / 'tools' / 'saturation.py'
+
+
+def table(devices):
+    """One show block: devices as (name, vsat, vgs, ids)."""
+    header = ' PSP103VA: A simulator independent device loaded with OSDI\n'
+    lines = ['     device ' + ' '.join(d[0] for d in devices),
+             '      model ' + ' '.join('m:sg13g2' for _ in devices)]
+    for index, parameter in enumerate(('vsat', 'vgs', 'ids'), 1):
+        lines.append('%11s ' % parameter + ' '.join('%21g' % d[index] for d in devices))
+    return header + '\n'.join(lines) + '\n\n'
+
+
+OTA = [('n.xamp.xota.x1.nsg13_', 0.120, 0.55, 2e-6),
+       ('n.xamp.xota.x2.nsg13_', 0.0553, -0.62, -4e-6),
+       ('n.xamp.xota.x3.nsg13_', -0.300, 0.0, 0.0),
+       ('n.xbias.xm1.nsg13_lv', -0.500, 0.4, 1e-6)]
+
+
+def run(*arguments):
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
+                          capture_output=True, text=True)
+
+
+def test_smallest_margin_in_mv(tmp_path):
+    path = tmp_path / 'sat.txt'
+    path.write_text(table(OTA))
+    result = run(path, '--scope', 'n.xamp.xota.')
+    assert result.returncode == 0
+    assert 'vdsat_margin_mv = 55.30' in result.stdout
+    assert '2 devices' in result.stdout
+
+
+@pytest.mark.parametrize('order', [1, -1])
+def test_worst_in_either_order(order):
+    devices = parse(table(OTA[:2][::order]), 'case')
+    margin, name, count = worst(devices, ['n.xamp.xota.'])
+    assert (margin, name, count) == (0.0553, 'n.xamp.xota.x2.nsg13_', 2)
+
+
+def test_dummy_and_other_blocks_left_out():
+    devices = parse(table(OTA), 'case')
+    assert worst(devices, ['n.xbias.']) == (-0.5, 'n.xbias.xm1.nsg13_lv', 1)
+    assert worst(devices, ['n.xamp.xota.'])[0] == pytest.approx(0.0553)
+
+
+def test_worst_over_several_points(tmp_path):
+    first = tmp_path / 'p1.txt'
+    second = tmp_path / 'p2.txt'
+    first.write_text(table(OTA[:1]))
+    second.write_text(table([('n.xamp.xota.x1.nsg13_', 0.080, 0.5, 1e-6)]))
+    for files in ([first, second], [second, first]):
+        result = run(*files, '--scope', 'n.xamp.xota.')
+        assert 'vdsat_margin_mv = 80.00' in result.stdout
+
+
+def test_blocks_split_over_tables():
+    text = table(OTA[:1]) + table(OTA[1:2])
+    assert worst(parse(text, 'case'), ['n.xamp.xota.'])[2] == 2
+
+
+@pytest.mark.parametrize('text', [
+    table(OTA).replace('0.12 ', 'x.12 '),
+    table(OTA).replace('    vgs', '   vgss'),
+    table(OTA).replace('  2e-06', ''),
+    '     device n.xamp.xota.x1\n       vsat   0.1\n',
+    table(OTA[:1]) + table(OTA[:1]),
+])
+def test_garbled_or_short_tables_fail(text):
+    with pytest.raises(ShowError):
+        worst(parse(text, 'case'), ['n.xamp.xota.'])
+
+
+def test_missing_file_and_empty_scope_fail(tmp_path):
+    assert run(tmp_path / 'none.txt', '--scope', 'n.xamp.').returncode == 2
+    path = tmp_path / 'sat.txt'
+    path.write_text(table(OTA))
+    result = run(path, '--scope', 'n.xnone.')
+    assert result.returncode == 2
+    assert 'vdsat_margin_mv' not in result.stdout
+
+
+def test_other_device_kinds_pass_unread():
+    resistor = (' r3_cmc: A simulator independent device loaded with OSDI\n'
+                '     device       n.xbias.xr1.nr1\n'
+                '      model    xbias.xr1:res_rppd\n'
+                '       vsat             ?????????\n'
+                '        vgs             ?????????\n'
+                '        ids             ?????????\n\n')
+    devices = parse(table(OTA) + resistor, 'case')
+    assert worst(devices, ['n.xamp.xota.'])[0] == pytest.approx(0.0553)
+    with pytest.raises(ShowError):
+        worst(devices, ['n.xbias.xr'])

@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+"""Smallest VDS - VDSAT over the devices of one block, from ngspice 'show' tables.
+
+The deck writes each operating point with `show n : vsat vgs ids > FILE`. Device
+names in a drawn block are the extractor's, so the block is picked by its
+instance path, and dummies (gate tied to source) are left out.
+"""
+import argparse
+import sys
+
+PARAMETERS = ('vsat', 'vgs', 'ids')
+DUMMY_VGS = 1e-3
+UNKNOWN = '?????????'
+
+
+class ShowError(Exception):
+    pass
+
+
+def parse(text, source):
+    """Return {device: {parameter: value}} from the tables of one show output."""
+    devices = {}
+    names = None
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0] == 'model' or (words[0].endswith(':') and 'device' in words):
+            continue
+        if words[0] == 'device':
+            names = words[1:]
+            repeated = [name for name in names if name in devices or names.count(name) > 1]
+            if repeated:
+                raise ShowError('%s:%d: %s listed twice (names cut short?)' % (source, number, repeated[0]))
+            continue
+        if names is None or words[0] not in PARAMETERS:
+            raise ShowError('%s:%d: unexpected line %r' % (source, number, line.strip()))
+        if len(words) - 1 != len(names):
+            raise ShowError('%s:%d: %d values for %d devices' % (source, number, len(words) - 1, len(names)))
+        for name, word in zip(names, words[1:]):
+            if word == UNKNOWN:
+                value = None
+            else:
+                try:
+                    value = float(word)
+                except ValueError:
+                    raise ShowError('%s:%d: %s of %s is %r' % (source, number, words[0], name, word))
+            devices.setdefault(name, {})[words[0]] = value
+    return devices
+
+
+def worst(devices, scopes):
+    """Smallest vsat over the working devices under the scopes, with its device and the count."""
+    picked = []
+    for name, values in devices.items():
+        if not any(name.startswith(scope) for scope in scopes):
+            continue
+        missing = [p for p in PARAMETERS if values.get(p) is None]
+        if missing:
+            raise ShowError('%s has no %s' % (name, ', '.join(missing)))
+        if abs(values['vgs']) < DUMMY_VGS:
+            continue
+        picked.append((values['vsat'], name))
+    if not picked:
+        raise ShowError('no device under %s' % ', '.join(scopes))
+    margin, name = min(picked)
+    return margin, name, len(picked)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument('files', nargs='+', help='show outputs, one an operating point')
+    parser.add_argument('--scope', action='append', required=True,
+                        help='instance path of the block, as show prints it (n.xamp.xota.)')
+    parser.add_argument('--figure', default='vdsat_margin_mv')
+    options = parser.parse_args()
+
+    results = []
+    try:
+        for path in options.files:
+            try:
+                with open(path) as handle:
+                    text = handle.read()
+            except OSError as error:
+                raise ShowError('cannot read %s: %s' % (path, error.strerror))
+            margin, name, count = worst(parse(text, path), options.scope)
+            print('%s: %d devices, smallest margin %.1f mV at %s' % (path, count, margin * 1e3, name))
+            results.append(margin)
+    except ShowError as error:
+        print('saturation: %s' % error, file=sys.stderr)
+        return 2
+    print('%s = %.2f' % (options.figure, min(results) * 1e3))
+    return 0
+
+
+if __name__ == '__main__':
+    sys.exit(main())
