@@ -116,25 +116,9 @@ C {lab_pin.sym} 440 -290 0 1 {name=l58 lab=XP}
 C {sg13g2_pr/cap_cmim.sym} 660 -320 0 0 {name=CINTP[9:0] model=cap_cmim w=25.765u l=25.765u m=1 spiceprefix=X}
 C {lab_pin.sym} 660 -350 0 1 {name=l59 lab=IP}
 C {lab_pin.sym} 660 -290 0 1 {name=l60 lab=JP}
-T {wire load estimate} 880 -420 0 0 0.3 0.3 {}
-C {capa.sym} 880 -320 0 0 {name=CWSP value=40f m=1}
-C {lab_pin.sym} 880 -350 0 1 {name=l61 lab=SP}
-C {lab_pin.sym} 880 -290 0 1 {name=l62 lab=VSS}
-C {capa.sym} 1100 -320 0 0 {name=CWXP value=20f m=1}
-C {lab_pin.sym} 1100 -350 0 1 {name=l63 lab=XP}
-C {lab_pin.sym} 1100 -290 0 1 {name=l64 lab=VSS}
-C {capa.sym} 1320 -320 0 0 {name=CWIP value=20f m=1}
-C {lab_pin.sym} 1320 -350 0 1 {name=l65 lab=IP}
-C {lab_pin.sym} 1320 -290 0 1 {name=l66 lab=VSS}
-C {capa.sym} 1540 -320 0 0 {name=CWOP value=50f m=1}
-C {lab_pin.sym} 1540 -350 0 1 {name=l67 lab=OUTP}
-C {lab_pin.sym} 1540 -290 0 1 {name=l68 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1980 -320 0 0 {name=CPAIRP model=cap_cmim w=25.765u l=25.765u m=1 spiceprefix=X}
 C {lab_pin.sym} 1980 -350 0 1 {name=l80 lab=IP}
 C {lab_pin.sym} 1980 -290 0 1 {name=l81 lab=VSS}
-C {capa.sym} 1760 -320 0 0 {name=CWJP value=20f m=1}
-C {lab_pin.sym} 1760 -350 0 1 {name=l78 lab=JP}
-C {lab_pin.sym} 1760 -290 0 1 {name=l79 lab=VSS}
 T {cint output plate to out in p2} 2860 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2860 -600 0 0 {name=MONNP l=0.5u w=36u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2880 -630 0 1 {name=l70 lab=JP}
@@ -233,25 +217,9 @@ C {lab_pin.sym} 440 310 0 1 {name=l158 lab=XN}
 C {sg13g2_pr/cap_cmim.sym} 660 280 0 0 {name=CINTN[9:0] model=cap_cmim w=25.765u l=25.765u m=1 spiceprefix=X}
 C {lab_pin.sym} 660 250 0 1 {name=l159 lab=IN}
 C {lab_pin.sym} 660 310 0 1 {name=l160 lab=JN}
-T {wire load estimate} 880 180 0 0 0.3 0.3 {}
-C {capa.sym} 880 280 0 0 {name=CWSN value=40f m=1}
-C {lab_pin.sym} 880 250 0 1 {name=l161 lab=SN}
-C {lab_pin.sym} 880 310 0 1 {name=l162 lab=VSS}
-C {capa.sym} 1100 280 0 0 {name=CWXN value=20f m=1}
-C {lab_pin.sym} 1100 250 0 1 {name=l163 lab=XN}
-C {lab_pin.sym} 1100 310 0 1 {name=l164 lab=VSS}
-C {capa.sym} 1320 280 0 0 {name=CWIN value=20f m=1}
-C {lab_pin.sym} 1320 250 0 1 {name=l165 lab=IN}
-C {lab_pin.sym} 1320 310 0 1 {name=l166 lab=VSS}
-C {capa.sym} 1540 280 0 0 {name=CWON value=50f m=1}
-C {lab_pin.sym} 1540 250 0 1 {name=l167 lab=OUTN}
-C {lab_pin.sym} 1540 310 0 1 {name=l168 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1980 280 0 0 {name=CPAIRN model=cap_cmim w=25.765u l=25.765u m=1 spiceprefix=X}
 C {lab_pin.sym} 1980 250 0 1 {name=l180 lab=IN}
 C {lab_pin.sym} 1980 310 0 1 {name=l181 lab=VSS}
-C {capa.sym} 1760 280 0 0 {name=CWJN value=20f m=1}
-C {lab_pin.sym} 1760 250 0 1 {name=l178 lab=JN}
-C {lab_pin.sym} 1760 310 0 1 {name=l179 lab=VSS}
 T {cint output plate to out in p2} 2860 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2860 0 0 0 {name=MONNN l=0.5u w=36u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2880 -30 0 1 {name=l170 lab=JN}
@@ -341,9 +309,7 @@ T {pair capacitor, 1 pf: holds the floating cint pair
 against the output switch's charge, so jp stays
 0.1 v clear of the rails at the w1 peak; on ip,
 not jp, so that ota1 does not carry it in p2} 1960 -270 0 0 0.2 0.2 {}
-T {wire load estimate} 1740 -270 0 0 0.2 0.2 {}
 T {pair capacitor, 1 pf: holds the floating cint pair
 against the output switch's charge, so jp stays
 0.1 v clear of the rails at the w1 peak; on ip,
 not jp, so that ota1 does not carry it in p2} 1960 330 0 0 0.2 0.2 {}
-T {wire load estimate} 1740 330 0 0 0.2 0.2 {}
