@@ -211,7 +211,7 @@ proc draw_int1_sw {} {
 
     set h5 13.485
     set hc 12.685
-    set order {AP AN RP RN XP XN JP JN VSS}
+    set order {AP RP XP JP VSS JN XN RN AN}
 
     # lane nets of each column
     set nmax 0
@@ -362,7 +362,7 @@ proc draw_int1_sw {} {
     }
 
     # top plates: topmetal1 tab to a topmetal2 track in the gap, tracks to topmetal1 trunks
-    set trunks {SP SN IP IN}
+    set trunks {IP SP SN IN}
     for {set k 0} {$k < 4} {incr k} {
         set trunkx([lindex $trunks $k]) [expr {$xc(8) + $h5 + 4.0 + 5.0 * $k}]
     }
@@ -382,12 +382,13 @@ proc draw_int1_sw {} {
         int1_sw_box metal6 [expr {$xc($c) - 1.2}] [expr {$yr($y) + $side * ($hc - 0.1)}] \
             [expr {$xc($c) + 1.2}] [expr {$ty + $side * 1.1}]
         int1_sw_square via6 $xc($c) $ty 2.0
-        set track($net,$ty) 1
+        lappend track($net,$ty) $xc($c)
     }
     foreach key [array names track] {
         lassign [split $key ,] net ty
         set tx $trunkx($net)
-        int1_sw_box metal7 [expr {$xc(0) - 2.0}] [expr {$ty - 1.1}] [expr {$tx + 1.5}] [expr {$ty + 1.1}]
+        set xa [expr {[tcl::mathfunc::min {*}$track($key)] - 1.5}]
+        int1_sw_box metal7 $xa [expr {$ty - 1.1}] [expr {$tx + 1.5}] [expr {$ty + 1.1}]
         int1_sw_square via6 $tx $ty 2.0
         lappend tracky($net) $ty
     }
