@@ -211,7 +211,7 @@ proc draw_int1_sw {} {
 
     set h5 13.485
     set hc 12.685
-    set order {AP RP XP JP VSS JN XN RN AN}
+    set order {AP AN RP RN XP XN JP JN VSS}
 
     # lane nets of each column
     set nmax 0
