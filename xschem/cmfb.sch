@@ -91,10 +91,6 @@ C {lab_pin.sym} 820 570 0 0 {name=l53 sig_type=std_logic lab=VBCM}
 C {lab_pin.sym} 780 600 0 0 {name=l54 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 820 630 0 0 {name=l55 sig_type=std_logic lab=BN}
 C {lab_pin.sym} 820 600 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {wire load estimate} 15 840 0 0 0.2 0.2 {}
-C {capa.sym} 0 800 0 0 {name=CW1 m=1 value=10f device="wire load estimate"}
-C {lab_pin.sym} 0 770 0 0 {name=l57 sig_type=std_logic lab=CMC}
-C {lab_pin.sym} 0 830 0 0 {name=l58 sig_type=std_logic lab=VSS}
 T {sense, 0.5 pf per side: cmc follows the output cm
 against the sink gates, small load on out; no dc current} -20 50 0 0 0.2 0.2 {}
 T {refresh, 0.25 pf per side: half the sense, so a cm

@@ -111,11 +111,3 @@ C {lab_pin.sym} 1240 1000 0 0 {name=l58 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1280 1030 0 0 {name=l59 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 1280 1000 0 0 {name=l60 sig_type=std_logic lab=VDD}
 T {matched to m14, 5 ua} 1220 1050 0 0 0.2 0.2 {}
-T {wire load estimate} 15 1240 0 0 0.2 0.2 {}
-C {capa.sym} 0 1200 0 0 {name=CW1 m=1 value=20f device="wire load estimate"}
-C {lab_pin.sym} 0 1170 0 0 {name=l61 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 0 1230 0 0 {name=l62 sig_type=std_logic lab=VSS}
-T {wire load estimate} 435 1240 0 0 0.2 0.2 {}
-C {capa.sym} 420 1200 0 0 {name=CW2 m=1 value=20f device="wire load estimate"}
-C {lab_pin.sym} 420 1170 0 0 {name=l63 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 420 1230 0 0 {name=l64 sig_type=std_logic lab=VSS}
