@@ -87,10 +87,11 @@ proc ota1_row {row type w l yc segments tracks gateside} {
         for {set i 0} {$i < $nf} {incr i} {
             set key [lindex $gates $i]
             set xg [expr {$x0 + ($i + 0.5) * $pitch}]
-            set side [dict get $gateside $key]
-            set ty [expr {$side eq "T" ? $yc + $gy : $yc - $gy}]
-            ota1_via 2 $xg $ty
-            ota1_track_at $row:$key@$side $ty $xg
+            foreach side [split [dict get $gateside $key] ""] {
+                set ty [expr {$side eq "T" ? $yc + $gy : $yc - $gy}]
+                ota1_via 2 $xg $ty
+                ota1_track_at $row:$key@$side $ty $xg
+            }
         }
     }
 }
@@ -199,8 +200,9 @@ proc draw_ota1 {} {
         lappend segments [list $nf $s [lrepeat $nf VBPC]]
     }
     lappend segments {2 {} {}}
+    # vbpc on both gate tracks, so that outp and outn see the same neighbour
     ota1_row C sg13_lv_pmos 4 1 $yC $segments \
-        {OUTP 1.5 FP 0.9 FN -0.9 OUTN -1.5} {VBPC T}
+        {OUTP 1.5 FP 0.9 FN -0.9 OUTN -1.5} {VBPC TB}
 
     # top sources m4/m5 in pairs, boosters m14/m15 at the ends
     set pattern ABABABBABABABABAABABAB
@@ -266,9 +268,9 @@ proc draw_ota1 {} {
 
     # bias ports down to the bottom edge
     set ypad [expr {$ybottom + 0.3}]
-    foreach {x key} {-34 D:VBP@T -31 C:VBPC@T -28 F:VBN@B} {
-        ota1_link $x [list $key]
-        set y [ota1_track_y $key]
+    foreach {x keys} {-34 D:VBP@T -31 {C:VBPC@T C:VBPC@B} -28 F:VBN@B} {
+        ota1_link $x $keys
+        set y [ota1_track_y [lindex $keys 0]]
         ota1_paint metal4 [expr {$x - 0.15}] $ybottom [expr {$x + 0.15}] $y
         ota1_via 3 $x $ypad 0.6
     }
