@@ -140,7 +140,7 @@ proc draw_cmfb {} {
     set ybottom -24.0
     foreach {net x} {P1 -2.0 P1B -2.6 P2 -3.2 P2B -3.8} {
         set y [dict get $upper $net]
-        cmfb_vwire metal4 $x $ytop [expr {-$y}]
+        cmfb_vwire metal4 $x [expr {$ytop - 0.15}] [expr {-$y}]
         foreach s {1 -1} {
             cmfb_via 3 $x [expr {$s * $y}]
         }
@@ -152,7 +152,7 @@ proc draw_cmfb {} {
     }
     foreach {net x} {VCM -4.4 VBCM -5.0} {
         set y [dict get $upper $net]
-        cmfb_vwire metal4 $x $ytop $y
+        cmfb_vwire metal4 $x [expr {$ytop - 0.15}] $y
         cmfb_via 3 $x $y
     }
     foreach s {1 -1} {
@@ -161,8 +161,8 @@ proc draw_cmfb {} {
         cmfb_via 3 -6.2 [expr {$s * 9.2}]
         cmfb_via 3 -5.6 [expr {$s * 9.8}]
     }
-    cmfb_vwire metal4 -6.2 $ybottom 9.2
-    cmfb_vwire metal4 -5.6 -9.8 $ytop
+    cmfb_vwire metal4 -6.2 [expr {$ybottom + 0.15}] 9.2
+    cmfb_vwire metal4 -5.6 -9.8 [expr {$ytop - 0.15}]
 
     # ports
     set index 1
