@@ -8,7 +8,7 @@ CELLS := bias ota1 ota2 cmfb int1_sw int2_sw comp clkgen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: netlists sim test unit signoff pending crossings clean
+.PHONY: netlists layout layout-rules plots sim test unit signoff pending crossings clean
 
 netlists: $(NETLISTS) build/netlist/int1_cell.spice
 
@@ -25,20 +25,41 @@ build/netlist/%.spice: xschem/%.sch
 build/netlist/int1_cell.spice: netlist/int1.spice build/netlist/ota1.spice build/netlist/int1_sw.spice build/netlist/cmfb.spice
 	cat build/netlist/ota1.spice build/netlist/int1_sw.spice build/netlist/cmfb.spice netlist/int1.spice > $@
 
-sim: netlists
+# magic reads a cell from disk before drawing it anew, so the folder starts empty
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/int1.gds
+
+build/layout/int1.gds: layout/int1.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl </dev/null > build/layout.log 2>&1 \
+	  || { tail -20 build/layout.log; exit 1; }
+	@grep -q '^int1 drawn' build/layout.log || { tail -20 build/layout.log; echo "layout/int1.tcl did not finish"; exit 1; }
+
+# stands in for the int1_rules rows, which signoff can't judge (signoff/pending)
+layout-rules: build/layout/int1.gds
+	$(PYTHON) tools/layout_rules.py $< --top int1 --check
+
+plots: doc/plots/int1_layout.png
+
+doc/plots/int1_layout.png: build/layout/int1.gds tools/plot_layout.py
+	$(PYTHON) tools/plot_layout.py $< $@ --top int1
+
+sim: netlists layout
 	signoff sim signoff/papsd2.toml mod --corner typ
 
 # each block's shortest bench at the crossings of the supply, temperature and passive ranges
 CROSSINGS := slow_cold,fast_hot_low,slow_bcs_cold,slow_bcs_hot,fast_wcs_hot,fast_wcs_cold
 CROSSING_BENCHES := bias ota1_ac ota2_loop cmfb switch int2_sign comp clkgen int1_settle
 
-crossings: netlists
+crossings: netlists layout
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings -j 2
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
@@ -47,7 +68,7 @@ signoff: netlists
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: netlists unit signoff pending
+test: netlists layout unit layout-rules signoff pending
 
 clean:
 	rm -rf build

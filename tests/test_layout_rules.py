@@ -137,3 +137,12 @@ def test_garbled_file_fails(tmp_path):
 def test_layout_without_n_plus_fails(tmp_path):
     with pytest.raises(LayoutError):
         measure(write(tmp_path / 'empty.gds', [('Metal1', 0, 0, 1, 1)]))
+
+
+def test_check_fails_only_on_a_violation(tmp_path):
+    clean = write(tmp_path / 'clean.gds', tie(0, 1) + [nmos(10, 20.9)])
+    broken = write(tmp_path / 'broken.gds', tie(0, 1) + [nmos(10, 21.1)])
+    for path, code in ((clean, 0), (broken, 1)):
+        run = subprocess.run([sys.executable, str(SCRIPT), path, '--check'], capture_output=True, text=True)
+        assert run.returncode == code
+        assert 'lu_b_violations = %d' % code in run.stdout

@@ -154,6 +154,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument('gds')
     parser.add_argument('--top', help='cell to measure (default: the only top cell)')
+    parser.add_argument('--check', action='store_true', help='exit 1 on any violation')
     options = parser.parse_args()
     try:
         figures = measure(options.gds, options.top)
@@ -162,6 +163,10 @@ def main():
         return 2
     for name, value in figures:
         print('%s = %s' % (name, round(value, 4) if isinstance(value, float) else value))
+    violations = [name for name, value in figures if name.endswith('_violations') and value]
+    if options.check and violations:
+        print('layout_rules: %s broken' % ', '.join(violations), file=sys.stderr)
+        return 1
     return 0
 
 

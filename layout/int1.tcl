@@ -1,0 +1,1191 @@
+# first integrator int1 and its leaves ota1, cmfb and int1_sw, drawn on the
+# kit's device generators into build/layout (run from the project root)
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
+    paint $layer
+}
+
+# via with a pad on each metal; size is the pad width
+proc via {level x y {size 0.3}} {
+    set metals {{} {metal1 metal2} {metal2 metal3} {metal3 metal4} {metal4 metal5}}
+    set h [expr {$size / 2.0}]
+    foreach metal [lindex $metals $level] {
+        paint_box $metal [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+    # a cut region under 0.2 um gives no cut in the GDS
+    paint_box via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# generator device centred on x y
+proc place_device {generator name x y args} {
+    box values 0um 0um 0um 0um
+    magic::gencell $generator $name {*}$args
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {$x - ($x2 - $x1) / 2.0}]um [expr {$y - ($y2 - $y1) / 2.0}]um
+    select clear
+}
+
+proc port_label {name layer x1 y1 x2 y2 index} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name FreeSans 0.3um 0 0 0 c $layer
+    port make $index
+}
+
+proc pin_label {name x1 y1 x2 y2 index} {
+    paint_box metal3 $x1 $y1 $x2 $y2
+    port_label $name metal3 $x1 $y1 $x2 $y2 $index
+}
+
+# folded cascode ota1 on the kit's generators: six device rows, each row one
+# stretch of instances whose guard rings overlap, wired by metal3 tracks over
+# the rows and metal4 links between them
+
+# metal3 track spans, painted last
+proc ota1_reach {key x} {
+    global ota1_track
+    lassign $ota1_track($key) y x1 x2
+    if {$x < $x1} {set x1 $x}
+    if {$x > $x2} {set x2 $x}
+    set ota1_track($key) [list $y $x1 $x2]
+}
+
+proc ota1_track_at {key y x} {
+    global ota1_track
+    if {![info exists ota1_track($key)]} {
+        set ota1_track($key) [list $y $x $x]
+    }
+    ota1_reach $key $x
+}
+
+# one row: segments of {nf stripe-nets gate-nets}, an empty net list makes a
+# dummy tied to the ring; nets name a track as NET or NET.TAG, gates go to the
+# top or bottom gate track by gateside
+proc ota1_row {row type w l yc segments tracks gateside} {
+    global ota1_rowinfo ota1_count
+    set pitch [expr {$l + 0.38}]
+    set total 0.3
+    foreach seg $segments {
+        set total [expr {$total + [lindex $seg 0] * $pitch + 1.32 - 0.3}]
+    }
+    set left [expr {-$total / 2.0}]
+    set ota1_rowinfo($row) [list $yc $w $left [expr {-$left}]]
+    set x $left
+    set gy [expr {$w / 2.0 + 0.22}]
+    set index 0
+    foreach seg $segments {
+        lassign $seg nf stripes gates
+        set r [expr {$nf * $pitch / 2.0 + 0.66}]
+        set xc [expr {$x + $r}]
+        set x [expr {$xc + $r - 0.3}]
+        incr ota1_count
+        place_device sg13g2::$type ${row}${index}_$ota1_count $xc $yc w $w l $l nf $nf guard 1
+        incr index
+        set x0 [expr {$xc - $nf * $pitch / 2.0}]
+        if {$stripes eq ""} {
+            # dummy: stripes and gates shorted on metal2, tied to the outer ring side
+            set xring [expr {$xc < 0 ? $xc - $r + 0.12 : $xc + $r - 0.12}]
+            set ytie [expr {$yc + $w / 2.0 - 0.35}]
+            set xa [expr {min($xring, $x0 - 0.1)}]
+            set xb [expr {max($xring, $x0 + $nf * $pitch + 0.1)}]
+            paint_box metal2 $xa [expr {$yc + $w / 2.0 - 0.55}] $xb [expr {$yc + $w / 2.0 + 0.365}]
+            via 1 $xring $ytie 0.4
+            continue
+        }
+        for {set i 0} {$i <= $nf} {incr i} {
+            set key [lindex $stripes $i]
+            set xs [expr {$x0 + $i * $pitch}]
+            set ty [expr {$yc + [dict get $tracks $key]}]
+            via 2 $xs $ty
+            ota1_track_at $row:$key $ty $xs
+        }
+        for {set i 0} {$i < $nf} {incr i} {
+            set key [lindex $gates $i]
+            set xg [expr {$x0 + ($i + 0.5) * $pitch}]
+            foreach side [split [dict get $gateside $key] ""] {
+                set ty [expr {$side eq "T" ? $yc + $gy : $yc - $gy}]
+                via 2 $xg $ty
+                ota1_track_at $row:$key@$side $ty $xg
+            }
+        }
+    }
+}
+
+proc ota1_track_y {key} {
+    global ota1_track
+    return [lindex $ota1_track($key) 0]
+}
+
+# metal4 link at x between tracks, given as row:key
+proc ota1_link {x keys {width 0.3}} {
+    set ys {}
+    foreach key $keys {
+        set y [ota1_track_y $key]
+        lappend ys $y
+        ota1_reach $key $x
+        via 3 $x $y
+    }
+    set h [expr {$width / 2.0}]
+    paint_box metal4 [expr {$x - $h}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] \
+        [expr {$x + $h}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+}
+
+# rail of a row from its outer ring sides out to the bars at +-xbar
+proc ota1_rail {row keys offset xbar} {
+    global ota1_rowinfo ota1_track
+    lassign $ota1_rowinfo($row) yc w left right
+    foreach key $keys sign {-1 1} {
+        set xring [expr {$sign * ($right - 0.12)}]
+        if {[info exists ota1_track($row:$key)]} {
+            set y [ota1_track_y $row:$key]
+        } else {
+            set y [expr {$yc + $offset}]
+        }
+        ota1_track_at $row:$key $y $xring
+        ota1_reach $row:$key [expr {$sign * $xbar}]
+        via 1 $xring $y 0.4
+        via 2 $xring $y 0.4
+        via 3 [expr {$sign * $xbar}] $y
+    }
+}
+
+proc draw_ota1 {} {
+    global ota1_track ota1_rowinfo ota1_count
+    array unset ota1_track
+    array unset ota1_rowinfo
+    set ota1_count 0
+    cellname create ota1
+    load ota1
+    snap internal
+    units microns
+
+    # row positions, bottom to top: tail, input pair, top sources, pmos
+    # cascodes, nmos cascodes with boosters, sinks
+    set yF 0
+    set yE 12.48
+    set yD 25.96
+    set yC 35.44
+    set yB 43.92
+    set yA 53.4
+
+    # sinks m10/m11: one lone finger at each end and pairs b a b a ...
+    set stripes {BP}
+    for {set k 0} {$k < 12} {incr k} {
+        lappend stripes VSS [expr {$k % 2 ? "BP" : "BN"}]
+    }
+    lappend stripes VSS BN
+    set gates [lrepeat 26 CMC]
+    ota1_row A sg13_lv_nmos 8 2 $yA [list {2 {} {}} [list 26 $stripes $gates] {2 {} {}}] \
+        {BP 2.4 VSS 0 BN -2.4} {CMC T}
+
+    # nmos cascodes m8/m9 (a b b a ... mirror with exchange), boosters m12/m13 at the ends
+    set groups {A1 B2 A2 B2 A2 B2 A2 B2 A2 B2 A2 B2 A2 B1}
+    set segments [list {2 {} {}} {2 {VSS.L GP.L VSS.L} {BP BP}}]
+    foreach group $groups {
+        set nf [string index $group 1]
+        if {[string index $group 0] eq "A"} {
+            set s [lrange {BP OUTP BP} 0 $nf]
+            set g [lrepeat $nf GP]
+        } else {
+            set s [lrange {BN OUTN BN} 0 $nf]
+            set g [lrepeat $nf GN]
+        }
+        lappend segments [list $nf $s $g]
+    }
+    lappend segments {2 {VSS.R GN.R VSS.R} {BN BN}} {2 {} {}}
+    ota1_row B sg13_lv_nmos 4 2 $yB $segments \
+        {OUTP 1.5 BP 0.9 GP.L 0.3 VSS.L -0.3 VSS.R 0.3 GN.R -0.3 BN -0.9 OUTN -1.5} \
+        {GP T GN B BP B BN T}
+
+    # pmos cascodes m6/m7, same pattern
+    set segments [list {2 {} {}}]
+    foreach group $groups {
+        set nf [string index $group 1]
+        if {[string index $group 0] eq "A"} {
+            set s [lrange {FP OUTP FP} 0 $nf]
+        } else {
+            set s [lrange {FN OUTN FN} 0 $nf]
+        }
+        lappend segments [list $nf $s [lrepeat $nf VBPC]]
+    }
+    lappend segments {2 {} {}}
+    # vbpc on both gate tracks, so that outp and outn see the same neighbour
+    ota1_row C sg13_lv_pmos 4 1 $yC $segments \
+        {OUTP 1.5 FP 0.9 FN -0.9 OUTN -1.5} {VBPC TB}
+
+    # top sources m4/m5 in pairs, boosters m14/m15 at the ends
+    set pattern ABABABBABABABABAABABAB
+    set stripes {VDD GP}
+    foreach unit [split $pattern ""] {
+        lappend stripes VDD [expr {$unit eq "A" ? "FP" : "FN"}]
+    }
+    lappend stripes VDD GN VDD
+    ota1_row D sg13_lv_pmos 8 2 $yD [list {2 {} {}} [list 48 $stripes [lrepeat 48 VBP]] {2 {} {}}] \
+        {FP 2.4 GP 1.2 VDD 0 GN -1.2 FN -2.4} {VBP T}
+
+    # input pair m1/m2, abba abba in pairs around a shared tail
+    set stripes {TAIL}
+    set gates {}
+    foreach unit [split ABBAABBA ""] {
+        lappend stripes [expr {$unit eq "A" ? "FN" : "FP"}] TAIL
+        set gate [expr {$unit eq "A" ? "INP" : "INN"}]
+        lappend gates $gate $gate
+    }
+    ota1_row E sg13_lv_nmos 10 2 $yE [list {2 {} {}} [list 16 $stripes $gates] {2 {} {}}] \
+        {FN 3.0 VSS 1.5 TAIL 0 FP -3.0} {INP T INN B}
+
+    # tail m3
+    set stripes {VSS}
+    for {set k 0} {$k < 9} {incr k} {
+        lappend stripes TAIL VSS
+    }
+    ota1_row F sg13_lv_nmos 8 2 $yF [list {2 {} {}} [list 18 $stripes [lrepeat 18 VBN]] {2 {} {}}] \
+        {TAIL 2.4 VSS 0} {VBN B}
+
+    # links between and within rows
+    ota1_link -8 {A:BP B:BP}
+    ota1_link 8 {A:BN B:BN}
+    ota1_link -39.18 {B:BP B:BP@B}
+    ota1_link 39.18 {B:BN B:BN@T}
+    ota1_link -41.56 {D:GP B:GP.L B:GP@T}
+    ota1_link 41.56 {D:GN B:GN.R B:GN@B}
+    ota1_link -14 {C:OUTP B:OUTP}
+    ota1_link 14 {C:OUTN B:OUTN}
+    ota1_link -20 {E:FP D:FP C:FP}
+    ota1_link 20 {E:FN D:FN C:FN}
+    ota1_link -4 {F:TAIL E:TAIL}
+    ota1_link 4 {F:TAIL E:TAIL}
+
+    # supply bars and rails
+    set xvss 65.86
+    set xvdd 64.46
+    set xedge 69.5
+    set ybottom -9.0
+    set ytop 62.2
+    ota1_rail A {VSS VSS} 0 $xvss
+    ota1_rail B {VSS.L VSS.R} 0 $xvss
+    ota1_rail C {VDD.L VDD.R} 0 $xvdd
+    ota1_rail D {VDD VDD} 0 $xvdd
+    ota1_rail E {VSS.L VSS.R} 1.5 $xvss
+    ota1_rail F {VSS VSS} 0 $xvss
+    foreach sign {-1 1} {
+        set x [expr {$sign * $xvss}]
+        paint_box metal4 [expr {$x - 0.4}] $ybottom [expr {$x + 0.4}] [expr {[ota1_track_y A:VSS] + 0.4}]
+        set x [expr {$sign * $xvdd}]
+        paint_box metal4 [expr {$x - 0.4}] [expr {[ota1_track_y D:VDD] - 0.4}] [expr {$x + 0.4}] $ytop
+    }
+
+    # bias ports down to the bottom edge
+    set ypad [expr {$ybottom + 0.3}]
+    foreach {x keys} {-34 D:VBP@T -31 {C:VBPC@T C:VBPC@B} -28 F:VBN@B} {
+        ota1_link $x $keys
+        set y [ota1_track_y [lindex $keys 0]]
+        paint_box metal4 [expr {$x - 0.15}] $ybottom [expr {$x + 0.15}] $y
+        via 3 $x $ypad 0.6
+    }
+    via 3 [expr {-$xvss}] $ypad 0.6
+    paint_box metal3 27.7 $ybottom 28.3 [expr {$ybottom + 0.6}]
+    via 3 [expr {-$xvdd}] [expr {$ytop - 0.3}] 0.6
+
+    # signal ports out to the left and right edges
+    foreach key {E:INP@T E:INN@B B:OUTP B:OUTN} {
+        ota1_reach $key [expr {0.15 - $xedge}]
+    }
+    ota1_reach A:CMC@T [expr {$xedge - 0.15}]
+
+    foreach key [array names ota1_track] {
+        lassign $ota1_track($key) y x1 x2
+        paint_box metal3 [expr {$x1 - 0.15}] [expr {$y - 0.15}] [expr {$x2 + 0.15}] [expr {$y + 0.15}]
+    }
+
+    set xl [expr {-$xedge}]
+    set index 1
+    foreach {name key} {INP E:INP@T INN E:INN@B OUTP B:OUTP OUTN B:OUTN} {
+        set y [ota1_track_y $key]
+        port_label $name metal3 $xl [expr {$y - 0.15}] [expr {$xl + 0.3}] [expr {$y + 0.15}] $index
+        incr index
+    }
+    set y [ota1_track_y A:CMC@T]
+    port_label CMC metal3 [expr {$xedge - 0.3}] [expr {$y - 0.15}] $xedge [expr {$y + 0.15}] 5
+    set index 6
+    foreach {name x} {VBP -34 VBPC -31 VBN -28 VBNC 28} {
+        port_label $name metal3 [expr {$x - 0.3}] $ybottom [expr {$x + 0.3}] [expr {$ybottom + 0.6}] $index
+        incr index
+    }
+    port_label VDD metal3 [expr {-$xvdd - 0.3}] [expr {$ytop - 0.6}] [expr {0.3 - $xvdd}] $ytop 10
+    port_label VSS metal3 [expr {-$xvss - 0.3}] $ybottom [expr {0.3 - $xvss}] [expr {$ybottom + 0.6}] 11
+    select clear
+}
+
+# switched-capacitor cmfb: a switch row for each half with its metal3 tracks,
+# the sense and refresh capacitors to the right, halves mirrored about y = 0
+
+# vertical wire centred on x
+proc cmfb_vwire {layer x y1 y2 {width 0.3}} {
+    set h [expr {$width / 2.0}]
+    paint_box $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+proc cmfb_hwire {layer y x1 x2 {width 0.3}} {
+    set h [expr {$width / 2.0}]
+    paint_box $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
+}
+
+# a minimum switch at (x, s * 5): source and drain go to their channel tracks
+# towards y = 0, the gate to its track outside, the ring to its rail. At this
+# size the generator's own source, drain and gate vias come within 0.21 um of
+# each other on metal2, so the vias are drawn here: source and drain at the
+# stripe centres, the gate through the ring side left without contacts.
+proc cmfb_switch {inst type x s source drain gate rail tracks} {
+    set y [expr {$s * 5.0}]
+    set open [expr {$s > 0 ? "gtc 0" : "gbc 0"}]
+    place_device sg13g2::$type $inst $x $y w 0.5 l 0.13 nf 1 guard 1 full_metal 0 viasrc 0 viadrn 0 viagate 0 {*}$open
+    foreach net [list $source $drain] dx {-0.255 0.255} {
+        set ty [dict get $tracks $net]
+        set xs [expr {$x + $dx}]
+        paint_box via1 [expr {$xs - 0.1}] [expr {$y - 0.1}] [expr {$xs + 0.1}] [expr {$y + 0.1}]
+        paint_box metal2 [expr {$xs - 0.1}] [expr {$y - 0.15}] [expr {$xs + 0.1}] [expr {$y + 0.15}]
+        cmfb_vwire metal2 $xs $y $ty 0.2
+        via 2 $xs $ty
+    }
+    set ty [expr {$s * [dict get $tracks $gate]}]
+    set yg [expr {$y + $s * 1.3}]
+    paint_box metal1 [expr {$x - 0.13}] [expr {min($y + $s * 0.4, $yg)}] [expr {$x + 0.13}] [expr {max($y + $s * 0.4, $yg)}]
+    via 1 $x $yg
+    cmfb_vwire metal2 $x $yg $ty 0.2
+    via 2 $x $ty
+    # the unused gate contact on the channel side is widened to the metal1 minimum area
+    paint_box metal1 [expr {$x - 0.3}] [expr {min($y - $s * 0.56, $y - $s * 0.39)}] [expr {$x + 0.3}] [expr {max($y - $s * 0.56, $y - $s * 0.39)}]
+    set xr [expr {$x + 0.765}]
+    set ty [expr {$s * [dict get $tracks $rail]}]
+    via 1 $xr $y
+    cmfb_vwire metal2 $xr $y $ty
+    via 2 $xr $ty
+}
+
+# capacitor at (x, y): its top plate comes down at xtop on topmetal1, its
+# bottom plate on a metal5 tab at (xbottom, ybottom)
+proc cmfb_cap {inst size x y xtop xbottom ybottom} {
+    place_device sg13g2::cap_cmim $inst $x $y w $size l $size
+    paint_box metal6 [expr {$xtop - 0.8}] [expr {$y - 1.0}] $x [expr {$y + 1.0}]
+    paint_box metal5 [expr {$xtop - 0.5}] [expr {$y - 0.5}] [expr {$xtop + 0.5}] [expr {$y + 0.5}]
+    paint_box via5 [expr {$xtop - 0.4}] [expr {$y - 0.4}] [expr {$xtop + 0.4}] [expr {$y + 0.4}]
+    via 4 $xtop $y
+    set edge [expr {$x - $size / 2.0 - 0.6}]
+    paint_box metal5 [expr {$xbottom - 0.4}] [expr {$ybottom - 0.45}] [expr {$edge + 0.1}] [expr {$ybottom + 0.45}]
+    via 4 $xbottom $ybottom 0.4
+}
+
+proc draw_cmfb {} {
+    cellname create cmfb
+    load cmfb
+    snap internal
+    units microns
+
+    # track heights: channel nets of the upper half, shared centre nets, and
+    # gate and rail tracks of either half (mirrored)
+    set upper {OUTP 3.6 TP 3.0 BP 2.4 VCM 0.6 CMC 0.0 VBCM -0.6 P1 6.6 P1B 7.2 P2 7.8 P2B 8.4 VSS 9.2 VDD 9.8}
+    set lower {OUTN -3.6 TN -3.0 BN -2.4 VCM 0.6 CMC 0.0 VBCM -0.6 P1 6.6 P1B 7.2 P2 7.8 P2B 8.4 VSS 9.2 VDD 9.8}
+
+    # switches: transmission gates to the refresh top plate, then the bottom plate switches
+    foreach s {1 -1} tracks [list $upper $lower] out {OUTP OUTN} top {TP TN} bottom {BP BN} \
+        names {{M1 M2 M8 M7 M5 M11} {M3 M4 M10 M9 M6 M12}} {
+        lassign $names n1 p1 p2 n2 n3 n4
+        cmfb_switch $n1 sg13_lv_nmos 0.0 $s $out $top P1 VSS $tracks
+        cmfb_switch $p1 sg13_lv_pmos 3.2 $s $top $out P1B VDD $tracks
+        cmfb_switch $p2 sg13_lv_pmos 6.4 $s $top VCM P2B VDD $tracks
+        cmfb_switch $n2 sg13_lv_nmos 9.6 $s VCM $top P2 VSS $tracks
+        cmfb_switch $n3 sg13_lv_nmos 12.8 $s CMC $bottom P1 VSS $tracks
+        cmfb_switch $n4 sg13_lv_nmos 16.0 $s VBCM $bottom P2 VSS $tracks
+    }
+
+    # sense capacitors c1/c2 and refresh capacitors c3/c4
+    foreach s {1 -1} sense {C1 C2} refresh {C3 C4} {
+        cmfb_cap $sense 18.2 30.0 [expr {$s * 11.0}] 18.8 17.8 [expr {$s * 3.0}]
+        cmfb_cap $refresh 12.86 50.23 [expr {$s * 8.4}] 41.7 41.7 [expr {$s * 2.4}]
+        cmfb_vwire metal4 18.8 [expr {$s * 11.0}] [expr {$s * 3.6}]
+        via 3 18.8 [expr {$s * 3.6}]
+        cmfb_vwire metal4 17.8 [expr {$s * 3.0}] 0.0
+        cmfb_vwire metal4 41.7 [expr {$s * 8.4}] [expr {$s * 3.0}]
+        via 3 41.7 [expr {$s * 3.0}]
+        via 3 41.7 [expr {$s * 2.4}] 0.4
+    }
+    via 3 17.8 0.0
+
+    # channel and centre tracks
+    set xleft -9.8
+    cmfb_hwire metal3 3.6 [expr {$xleft + 0.15}] 18.8
+    cmfb_hwire metal3 -3.6 [expr {$xleft + 0.15}] 18.8
+    cmfb_hwire metal3 0.0 [expr {$xleft + 0.15}] 17.8
+    foreach s {1 -1} {
+        cmfb_hwire metal3 [expr {$s * 3.0}] -0.255 41.7
+        cmfb_hwire metal3 [expr {$s * 2.4}] 13.055 41.7
+    }
+    cmfb_hwire metal3 0.6 -4.4 9.345
+    cmfb_hwire metal3 -0.6 -5.0 15.745
+
+    # phase, reference and supply lines down the left side
+    set ytop 24.0
+    set ybottom -24.0
+    foreach {net x} {P1 -2.0 P1B -2.6 P2 -3.2 P2B -3.8} {
+        set y [dict get $upper $net]
+        cmfb_vwire metal4 $x [expr {$ytop - 0.15}] [expr {-$y}]
+        foreach s {1 -1} {
+            via 3 $x [expr {$s * $y}]
+        }
+    }
+    foreach {net x xend} {P1 -2.0 12.8 P1B -2.6 3.2 P2 -3.2 16.0 P2B -3.8 6.4} {
+        foreach s {1 -1} {
+            cmfb_hwire metal3 [expr {$s * [dict get $upper $net]}] $x $xend
+        }
+    }
+    foreach {net x} {VCM -4.4 VBCM -5.0} {
+        set y [dict get $upper $net]
+        cmfb_vwire metal4 $x [expr {$ytop - 0.15}] $y
+        via 3 $x $y
+    }
+    foreach s {1 -1} {
+        cmfb_hwire metal3 [expr {$s * 9.2}] -6.2 16.765
+        cmfb_hwire metal3 [expr {$s * 9.8}] -5.6 7.165
+        via 3 -6.2 [expr {$s * 9.2}]
+        via 3 -5.6 [expr {$s * 9.8}]
+    }
+    cmfb_vwire metal4 -6.2 [expr {$ybottom + 0.15}] 9.2
+    cmfb_vwire metal4 -5.6 -9.8 [expr {$ytop - 0.15}]
+
+    # ports
+    set index 1
+    foreach {name y} {OUTP 3.6 OUTN -3.6 CMC 0.0} {
+        pin_label $name $xleft [expr {$y - 0.15}] [expr {$xleft + 0.3}] [expr {$y + 0.15}] $index
+        incr index
+    }
+    foreach {name x} {VCM -4.4 VBCM -5.0 P1 -2.0 P1B -2.6 P2 -3.2 P2B -3.8 VDD -5.6} {
+        via 3 $x [expr {$ytop - 0.15}]
+        pin_label $name [expr {$x - 0.15}] [expr {$ytop - 0.6}] [expr {$x + 0.15}] $ytop $index
+        incr index
+    }
+    via 3 -6.2 [expr {$ybottom + 0.15}]
+    pin_label VSS -6.35 $ybottom -6.05 [expr {$ybottom + 0.6}] 11
+    select clear
+}
+
+# int1_sw: CDS switch and capacitor network of the first integrator
+
+# unit array, rows from y = +3 down to -3; the lower rows mirror the upper ones with p and n swapped
+set int1_sw_rows {
+    {CINTP CINTN CSN   CSP    CSN   CSP   CINTP CINTN}
+    {CINTN CINTP CREFP CPAIRP CCDSN CREFN CINTN CINTP}
+    {CINTP CCDSP CCDSP CSN    CSP   CCDSN CCDSP CINTN}
+    {CSN   CSP   CSP   CSN    CSP   CSN   CSN   CSP}
+    {CINTN CCDSN CCDSN CSP    CSN   CCDSP CCDSN CINTP}
+    {CINTP CINTN CREFN CPAIRN CCDSP CREFP CINTP CINTN}
+    {CINTN CINTP CSP   CSN    CSP   CSN   CINTN CINTP}
+}
+
+# plates of each unit: top (TopMetal1), bottom (Metal5)
+array set int1_sw_plates {
+    CSP {SP AP}     CSN {SN AN}
+    CREFP {SP RP}   CREFN {SN RN}
+    CCDSP {SP XP}   CCDSN {SN XN}
+    CINTP {IP JP}   CINTN {IN JN}
+    CPAIRP {IP VSS} CPAIRN {IN VSS}
+}
+
+# horizontal Metal3 lines above the array (p half); the n half mirrors them below
+set int1_sw_lines {VSS AP RP XP JP SP IP OUTP VINP VCM RNP RPP VREFN VREFP VCMI VDD
+    P1 P1B P2 P2B P1E P2E RST D}
+set int1_sw_shared {VSS VCM VREFN VREFP VCMI VDD P1 P1B P2 P2B P1E P2E RST}
+
+proc int1_sw_square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    paint_box $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# metal1 up to metal4 at one point
+proc int1_sw_stack14 {x y} {
+    foreach layer {metal1 metal2 metal3} {
+        int1_sw_square $layer $x $y 0.7
+    }
+    foreach via {via1 via2 via3} {
+        int1_sw_square $via $x $y 0.4
+    }
+}
+
+# a tap for a line: net, half (1 above, -1 below), x
+proc int1_sw_tap {net half x} {
+    global int1_sw_taps
+    lappend int1_sw_taps($net,$half) $x
+}
+
+proc int1_sw_line_y {net half} {
+    global int1_sw_lines int1_sw_band0
+    set k [lsearch $int1_sw_lines $net]
+    if {$k < 0} {
+        # n half names sit on the p half's line
+        set k [lsearch $int1_sw_lines [int1_sw_pname $net]]
+    }
+    return [expr {$half * ($int1_sw_band0 + 1.6 * $k)}]
+}
+
+proc int1_sw_pname {net} {
+    array set map {AN AP RN RP XN XP JN JP SN SP IN IP OUTN OUTP VINN VINP RNN RNP RPN RPP DB D}
+    if {[info exists map($net)]} {return $map($net)}
+    return $net
+}
+
+proc int1_sw_nname {net} {
+    array set map {AP AN RP RN XP XN JP JN SP SN IP IN OUTP OUTN VINP VINN RNP RNN RPP RPN D DB}
+    if {[info exists map($net)]} {return $map($net)}
+    return $net
+}
+
+# metal4 from (x, y) to the net's line, with via3 at both ends
+proc int1_sw_riser {net half x y {width 0.4}} {
+    set ly [int1_sw_line_y $net $half]
+    set h [expr {$width / 2.0}]
+    paint_box metal4 [expr {$x - $h}] $y [expr {$x + $h}] [expr {$ly + $half * 0.4}]
+    int1_sw_square via3 $x $ly 0.4
+    int1_sw_tap $net $half $x
+}
+
+# one switch: generator device centred at (x, yc), terminals a (outer strips),
+# b (inner strips) and g taken up (half 1) or down (half -1) to their lines
+proc int1_sw_switch {name type half x yc w l nf a b g} {
+    set pitch [expr {$l + 0.38}]
+    set bx [expr {$nf / 2.0 * $pitch + 0.97}]
+    set by [expr {$w / 2.0 + 1.05}]
+    place_device sg13g2::sg13_lv_$type $name $x $yc w $w l $l nf $nf guard 1
+
+    set ya [expr {$yc + $half * $w / 4.0}]
+    set yb [expr {$yc - $half * $w / 4.0}]
+    set yg [expr {$yc + $half * ($w / 2.0 + 0.22)}]
+    set xl [expr {$x - $bx + 0.3}]
+    set xr [expr {$x + $bx - 0.3}]
+    paint_box metal3 $xl [expr {$ya - 0.2}] $xr [expr {$ya + 0.2}]
+    paint_box metal3 $xl [expr {$yb - 0.2}] $xr [expr {$yb + 0.2}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xs [expr {$x + ($i - $nf / 2.0) * $pitch}]
+        set yv [expr {$i % 2 == 0 ? $ya : $yb}]
+        paint_box via2 [expr {$xs - 0.1}] [expr {$yv - 0.2}] [expr {$xs + 0.1}] [expr {$yv + 0.2}]
+    }
+    set xg0 [expr {$x - ($nf - 1) / 2.0 * $pitch}]
+    set xg1 [expr {$x + ($nf - 1) / 2.0 * $pitch}]
+    paint_box metal3 [expr {min($xg0 - 0.2, $x - 0.75)}] [expr {$yg - 0.15}] \
+        [expr {max($xg1 + 0.2, $x + 0.75)}] [expr {$yg + 0.15}]
+    for {set i 0} {$i < $nf} {incr i} {
+        set xg [expr {$xg0 + $i * $pitch}]
+        int1_sw_square via2 $xg $yg 0.2
+        # the generator's gate pads are under the metal2 minimum area
+        foreach side {1 -1} {
+            paint_box metal2 [expr {$xg - 0.14}] [expr {$yc + $side * ($w / 2.0 + 0.075)}] \
+                [expr {$xg + 0.14}] [expr {$yc + $side * ($w / 2.0 + 0.665)}]
+        }
+    }
+
+    # terminals up to the lines
+    int1_sw_square via3 [expr {$x - 0.6}] $ya 0.3
+    int1_sw_riser $a $half [expr {$x - 0.6}] $ya 0.3
+    int1_sw_square via3 $x $yb 0.3
+    int1_sw_riser $b $half $x $yb 0.3
+    int1_sw_square via3 [expr {$x + 0.6}] $yg 0.3
+    int1_sw_riser $g $half [expr {$x + 0.6}] $yg 0.3
+
+    return [list [expr {$yc - $half * ($by - 0.46)}] $bx $by]
+}
+
+# a row of switches hanging below the line band (mirrored for half -1), with
+# a metal1 bulk rail under each well group taken to its line
+proc int1_sw_row {half x0 devices} {
+    global int1_sw_band0
+    set top [expr {$int1_sw_band0 - 0.4 - 2.5}]
+    set x $x0
+    set groups {}
+    foreach dev $devices {
+        lassign $dev name type w l nf a b g
+        set pitch [expr {$l + 0.38}]
+        set bx [expr {$nf / 2.0 * $pitch + 0.97}]
+        set by [expr {$w / 2.0 + 1.05}]
+        if {[llength $groups] > 0 && [lindex $groups end 0] ne $type} {
+            set x [expr {$x + 3.0}]
+        }
+        set xc [expr {$x + $bx}]
+        set yc [expr {$half * ($top - $by)}]
+        if {$half < 0} {
+            set nname [int1_sw_nname $a]
+            set a $nname
+            set b [int1_sw_nname $b]
+            set g [int1_sw_nname $g]
+        }
+        set ring [int1_sw_switch $name $type $half $xc $yc $w $l $nf $a $b $g]
+        lappend groups [list $type $xc [lindex $ring 0] $by]
+        set x [expr {$xc + $bx + 1.2}]
+    }
+
+    # bulk rails
+    foreach type {nmos pmos} net {VSS VDD} {
+        set xs {}
+        set bottom 1e9
+        foreach grp $groups {
+            lassign $grp t xc yring by
+            if {$t ne $type} continue
+            lappend xs $xc
+            set bottom [expr {min($bottom, $half * $yring)}]
+        }
+        if {[llength $xs] == 0} continue
+        set rail [expr {$bottom - 0.08 - 0.9}]
+        foreach grp $groups {
+            lassign $grp t xc yring by
+            if {$t ne $type} continue
+            paint_box metal1 [expr {$xc - 0.3}] [expr {$half * ($rail + 0.3)}] \
+                [expr {$xc + 0.3}] [expr {$yring + $half * 0.08}]
+        }
+        set xa [expr {[lindex $xs 0] - 3.0}]
+        set xb [expr {[lindex $xs end] + 3.0}]
+        if {$type eq "nmos"} {set xend $xa} else {set xend $xb}
+        if {$type eq "nmos"} {
+            set xa2 [expr {[lindex $xs end] + 0.3}]
+            set xb $xa2
+        } else {
+            set xa [expr {[lindex $xs 0] - 0.3}]
+        }
+        paint_box metal1 [expr {$xa - 0.35}] [expr {$half * ($rail - 0.3)}] \
+            [expr {$xb + 0.35}] [expr {$half * ($rail + 0.3)}]
+        int1_sw_stack14 $xend [expr {$half * $rail}]
+        int1_sw_riser $net $half $xend [expr {$half * $rail}] 0.6
+    }
+    return $x
+}
+
+proc draw_int1_sw {} {
+    global int1_sw_rows int1_sw_plates int1_sw_lines int1_sw_shared int1_sw_band0 int1_sw_taps
+    array unset int1_sw_taps
+    load int1_sw -silent
+    select top cell
+    erase
+
+    set h5 13.485
+    set hc 12.685
+    set order {AP AN RP RN XP XN JP JN VSS}
+
+    # lane nets of each column
+    set nmax 0
+    for {set c 0} {$c < 8} {incr c} {
+        set nets {}
+        foreach row $int1_sw_rows {
+            lappend nets [lindex $int1_sw_plates([lindex $row $c]) 1]
+        }
+        set lane($c) {}
+        foreach n $order {
+            if {[lsearch $nets $n] >= 0} {lappend lane($c) $n}
+        }
+        set nmax [expr {max($nmax, [llength $lane($c)])}]
+    }
+    set lanew [expr {2.0 + 1.2 * $nmax}]
+
+    # rows: y index 4 and -4 are the dummy ring
+    set gap1 4.5
+    set gap4 17.5
+    set yr(0) 0.0
+    set yr(1) [expr {2 * $h5 + $gap1}]
+    for {set y 2} {$y <= 4} {incr y} {
+        set yr($y) [expr {$yr([expr {$y - 1}]) + 2 * $h5 + $gap4}]
+    }
+    for {set y 1} {$y <= 4} {incr y} {
+        set yr(-$y) [expr {-$yr($y)}]
+    }
+    set int1_sw_band0 [expr {$yr(4) + $h5 + 3.0}]
+
+    # left switches, then the array to their right
+    set leftp {
+        {xminnp nmos 8 0.5 2 VINP AP P1}
+        {xmavp nmos 15 0.5 2 VCM AP P2}
+        {xmrvp nmos 8 0.5 1 VCM RP P2}
+        {xmrnpp nmos 3 0.13 1 RNP RP P1}
+        {xmrndp nmos 3 0.13 1 VREFN RNP D}
+        {xminpp pmos 8 0.5 2 VINP AP P1B}
+        {xmrppp pmos 6 0.13 1 RPP RP P1B}
+        {xmrpdp pmos 6 0.13 1 VREFP RPP D}
+    }
+    set x0 [expr {5.0 + 1.0 * [llength $int1_sw_shared] + 4.0}]
+    set xend [int1_sw_row 1 $x0 $leftp]
+    set leftn {}
+    foreach dev $leftp {
+        lset dev 0 [string replace [lindex $dev 0] end end n]
+        lappend leftn $dev
+    }
+    int1_sw_row -1 $x0 $leftn
+
+    set xc(-1) [expr {$xend + 4.0 + $h5}]
+    for {set c 0} {$c < 8} {incr c} {
+        set xc($c) [expr {$xc([expr {$c - 1}]) + 2 * $h5 + $lanew}]
+    }
+    set xc(8) [expr {$xc(7) + 2 * $h5 + 3.0}]
+
+    # units
+    set units {}
+    for {set r 0} {$r < 7} {incr r} {
+        set y [expr {3 - $r}]
+        for {set c 0} {$c < 8} {incr c} {
+            set kind [lindex $int1_sw_rows $r $c]
+            lappend units [list $kind $c $y]
+        }
+    }
+    for {set c -1} {$c <= 8} {incr c} {
+        lappend units [list DUMMY $c 4] [list DUMMY $c -4]
+    }
+    for {set y -3} {$y <= 3} {incr y} {
+        lappend units [list DUMMY -1 $y] [list DUMMY 8 $y]
+    }
+    set count 0
+    foreach u $units {
+        lassign $u kind c y
+        set name [string tolower "x${kind}_$count"]
+        incr count
+        place_device sg13g2::cap_cmim $name $xc($c) $yr($y) w 25.765 l 25.765
+    }
+
+    # dummy ring: both plates strapped and taken to vss
+    for {set c -1} {$c < 8} {incr c} {
+        set c1 [expr {$c + 1}]
+        foreach y {4 -4} {
+            paint_box metal5 [expr {$xc($c) + $h5 - 0.1}] [expr {$yr($y) - 2}] \
+                [expr {$xc($c1) - $h5 + 0.1}] [expr {$yr($y) + 2}]
+            paint_box metal6 [expr {$xc($c) + $hc - 0.1}] [expr {$yr($y) - 2}] \
+                [expr {$xc($c1) - $hc + 0.1}] [expr {$yr($y) + 2}]
+            int1_sw_square via5 [expr {($xc($c) + $xc($c1)) / 2.0}] $yr($y) 1.0
+        }
+    }
+    for {set y -4} {$y < 4} {incr y} {
+        set y1 [expr {$y + 1}]
+        foreach c {-1 8} {
+            paint_box metal5 [expr {$xc($c) - 2}] [expr {$yr($y) + $h5 - 0.1}] \
+                [expr {$xc($c) + 2}] [expr {$yr($y1) - $h5 + 0.1}]
+            paint_box metal6 [expr {$xc($c) - 2}] [expr {$yr($y) + $hc - 0.1}] \
+                [expr {$xc($c) + 2}] [expr {$yr($y1) - $hc + 0.1}]
+        }
+    }
+    foreach c {-1 3 8} {
+        foreach half {1 -1} {
+            set ly [int1_sw_line_y VSS $half]
+            paint_box metal5 [expr {$xc($c) - 1}] [expr {$half * ($yr(4) + $h5 - 0.1)}] \
+                [expr {$xc($c) + 1}] [expr {$ly + $half * 0.5}]
+            int1_sw_square metal4 $xc($c) $ly 0.8
+            int1_sw_square via4 $xc($c) $ly 0.6
+            int1_sw_square via3 $xc($c) $ly 0.6
+            int1_sw_tap VSS $half $xc($c)
+        }
+    }
+
+    # bottom plates: metal5 tab into the lane on the unit's left, metal4 track to the line
+    foreach u $units {
+        lassign $u kind c y
+        if {$kind eq "DUMMY"} continue
+        set net [lindex $int1_sw_plates($kind) 1]
+        set idx [lsearch $lane($c) $net]
+        set tx [expr {$xc([expr {$c - 1}]) + $h5 + 1.6 + 1.2 * $idx}]
+        paint_box metal5 [expr {$tx - 0.3}] [expr {$yr($y) - 0.5}] \
+            [expr {$xc($c) - $h5 + 0.5}] [expr {$yr($y) + 0.5}]
+        int1_sw_square via4 $tx $yr($y) 0.4
+        lappend reach($c,$net) $yr($y)
+    }
+    for {set c 0} {$c < 8} {incr c} {
+        foreach net $lane($c) {
+            set idx [lsearch $lane($c) $net]
+            set tx [expr {$xc([expr {$c - 1}]) + $h5 + 1.6 + 1.2 * $idx}]
+            set ys $reach($c,$net)
+            if {$net eq "VSS"} {
+                set y1 [expr {[int1_sw_line_y VSS 1] + 0.4}]
+                set y2 [expr {[int1_sw_line_y VSS -1] - 0.4}]
+                int1_sw_tap VSS 1 $tx
+                int1_sw_tap VSS -1 $tx
+                int1_sw_square via3 $tx [int1_sw_line_y VSS -1] 0.6
+            } elseif {[lsearch {AP RP XP JP} $net] >= 0} {
+                set y1 [expr {[int1_sw_line_y $net 1] + 0.4}]
+                set y2 [expr {[tcl::mathfunc::min {*}$ys] - 0.5}]
+                int1_sw_tap $net 1 $tx
+            } else {
+                set y1 [expr {[int1_sw_line_y $net -1] - 0.4}]
+                set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
+                int1_sw_tap $net -1 $tx
+            }
+            paint_box metal4 [expr {$tx - 0.3}] $y1 [expr {$tx + 0.3}] $y2
+            set ly [expr {$y1 > 0 ? $y1 - 0.4 : $y1 + 0.4}]
+            if {$net eq "VSS"} {set ly [int1_sw_line_y VSS 1]}
+            int1_sw_square via3 $tx $ly 0.6
+        }
+    }
+
+    # top plates: topmetal1 tab to a topmetal2 track in the gap, tracks to topmetal1 trunks
+    set trunks {IP SP SN IN}
+    for {set k 0} {$k < 4} {incr k} {
+        set trunkx([lindex $trunks $k]) [expr {$xc(8) + $h5 + 4.0 + 5.0 * $k}]
+    }
+    foreach u $units {
+        lassign $u kind c y
+        if {$kind eq "DUMMY"} continue
+        set net [lindex $int1_sw_plates($kind) 0]
+        if {$y > 0 || ($y == 0 && $net eq "SP")} {
+            set side 1
+            set j [lsearch {SP SN IP IN} $net]
+        } else {
+            set side -1
+            set j [lsearch {SN SP IN IP} $net]
+        }
+        if {$y == 0} {set j 0}
+        set ty [expr {$yr($y) + $side * ($h5 + 1.9 + 4.4 * $j)}]
+        paint_box metal6 [expr {$xc($c) - 1.2}] [expr {$yr($y) + $side * ($hc - 0.1)}] \
+            [expr {$xc($c) + 1.2}] [expr {$ty + $side * 1.1}]
+        int1_sw_square via6 $xc($c) $ty 2.0
+        lappend track($net,$ty) $xc($c)
+    }
+    foreach key [array names track] {
+        lassign [split $key ,] net ty
+        set tx $trunkx($net)
+        set xa [expr {[tcl::mathfunc::min {*}$track($key)] - 1.5}]
+        paint_box metal7 $xa [expr {$ty - 1.1}] [expr {$tx + 1.5}] [expr {$ty + 1.1}]
+        int1_sw_square via6 $tx $ty 2.0
+        lappend tracky($net) $ty
+    }
+    foreach net $trunks {
+        set tx $trunkx($net)
+        if {$net eq "SP" || $net eq "IP"} {set half 1} else {set half -1}
+        set ly [int1_sw_line_y $net $half]
+        if {$half > 0} {
+            set yfar [expr {[tcl::mathfunc::min {*}$tracky($net)] - 1.1}]
+        } else {
+            set yfar [expr {[tcl::mathfunc::max {*}$tracky($net)] + 1.1}]
+        }
+        paint_box metal6 [expr {$tx - 1.5}] $yfar [expr {$tx + 1.5}] [expr {$ly + $half * 1.2}]
+        int1_sw_square metal5 $tx $ly 1.8
+        int1_sw_square via5 $tx $ly 1.2
+        int1_sw_square metal4 $tx $ly 0.8
+        int1_sw_square via4 $tx $ly 0.6
+        int1_sw_square via3 $tx $ly 0.6
+        int1_sw_tap $net $half $tx
+    }
+
+    # right switches
+    set rightp {
+        {xmintp nmos 10 0.13 1 SP IP P2E}
+        {xmsump nmos 10 0.13 1 VCMI SP P1E}
+        {xmrstp nmos 8 0.5 1 JP IP RST}
+        {xmxonp nmos 10 0.5 2 OUTP XP P1}
+        {xmonnp nmos 9 0.5 4 OUTP JP P2}
+        {xmxopp pmos 10 0.5 2 OUTP XP P1B}
+        {xmonpp pmos 9 0.5 4 OUTP JP P2B}
+    }
+    set xr0 [expr {$trunkx(IN) + 1.5 + 4.0}]
+    set xright [int1_sw_row 1 $xr0 $rightp]
+    set rightn {}
+    foreach dev $rightp {
+        lset dev 0 [string replace [lindex $dev 0] end end n]
+        lappend rightn $dev
+    }
+    int1_sw_row -1 $xr0 $rightn
+    set xmax [expr {$xright + 4.0}]
+
+    # shared nets: a metal4 riser joins the two lines near the left edge
+    set k 0
+    foreach net $int1_sw_shared {
+        set x [expr {5.0 + 1.0 * $k}]
+        set y1 [int1_sw_line_y $net 1]
+        set y2 [int1_sw_line_y $net -1]
+        paint_box metal4 [expr {$x - 0.25}] [expr {$y2 - 0.4}] [expr {$x + 0.25}] [expr {$y1 + 0.4}]
+        int1_sw_square via3 $x $y1 0.4
+        int1_sw_square via3 $x $y2 0.4
+        int1_sw_tap $net 1 $x
+        int1_sw_tap $net -1 $x
+        incr k
+    }
+
+    # ports on lines: left and right edges
+    set left {VINP VINN VREFP VREFN VCM VCMI VDD VSS}
+    set right {SP SN XP XN OUTP OUTN}
+    foreach net $left {
+        set half [expr {$net eq "VINN" ? -1 : 1}]
+        int1_sw_tap $net $half 0.0
+    }
+    foreach net $right {
+        set half [expr {[lsearch {SN XN OUTN} $net] >= 0 ? -1 : 1}]
+        int1_sw_tap $net $half $xmax
+    }
+
+    # phase ports: metal4 from the line to a metal3 pad on the top or bottom edge
+    set ytop [expr {[int1_sw_line_y D 1] + 3.5}]
+    set phases {P1 P1B P1E P1EB P2 P2B P2E P2EB D RST}
+    set k 0
+    foreach net $phases {
+        set x [expr {$xc(0) + 20.0 * $k}]
+        if {$net ne "P1EB" && $net ne "P2EB"} {
+            set ly [int1_sw_line_y $net 1]
+            paint_box metal4 [expr {$x - 0.3}] [expr {$ly - 0.4}] [expr {$x + 0.3}] $ytop
+            int1_sw_square via3 $x $ly 0.4
+            paint_box metal3 [expr {$x - 0.4}] [expr {$ly - 0.4}] [expr {$x + 0.4}] [expr {$ly + 0.4}]
+            int1_sw_square via3 $x [expr {$ytop - 0.5}] 0.4
+            int1_sw_tap $net 1 $x
+        }
+        paint_box metal3 [expr {$x - 0.5}] [expr {$ytop - 1.0}] [expr {$x + 0.5}] $ytop
+        set pad($net) [list [expr {$x - 0.5}] [expr {$ytop - 1.0}] [expr {$x + 0.5}] $ytop]
+        incr k
+    }
+    set x [expr {$xc(0) + 20.0 * 8}]
+    set ly [int1_sw_line_y DB -1]
+    paint_box metal4 [expr {$x - 0.3}] [expr {-$ytop}] [expr {$x + 0.3}] [expr {$ly + 0.4}]
+    int1_sw_square via3 $x $ly 0.4
+    int1_sw_square via3 $x [expr {-$ytop + 0.5}] 0.4
+    int1_sw_tap DB -1 $x
+    paint_box metal3 [expr {$x - 0.5}] [expr {-$ytop}] [expr {$x + 0.5}] [expr {-$ytop + 1.0}]
+    set pad(DB) [list [expr {$x - 0.5}] [expr {-$ytop}] [expr {$x + 0.5}] [expr {-$ytop + 1.0}]]
+
+    # lines
+    foreach key [array names int1_sw_taps] {
+        lassign [split $key ,] net half
+        set xs $int1_sw_taps($key)
+        set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
+        set xb [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
+        if {$xa < 0} {set xa 0.0}
+        if {$xb > $xmax} {set xb $xmax}
+        set ly [int1_sw_line_y $net $half]
+        paint_box metal3 $xa [expr {$ly - 0.4}] $xb [expr {$ly + 0.4}]
+    }
+
+    # port labels in subcircuit order
+    set ports {VINP VINN VREFP VREFN VCM VCMI SP SN XP XN OUTP OUTN P1 P1B P1E P1EB
+        P2 P2B P2E P2EB D DB RST VDD VSS}
+    set index 1
+    foreach net $ports {
+        if {[info exists pad($net)]} {
+            lassign $pad($net) xa ya xb yb
+        } else {
+            set half [expr {[lsearch {VINN SN XN OUTN} $net] >= 0 ? -1 : 1}]
+            set ly [int1_sw_line_y $net $half]
+            if {[lsearch $left $net] >= 0} {
+                set xa 0.0
+                set xb 1.0
+            } else {
+                set xa [expr {$xmax - 1.0}]
+                set xb $xmax
+            }
+            set ya [expr {$ly - 0.4}]
+            set yb [expr {$ly + 0.4}]
+        }
+        box values $xa $ya $xb $yb
+        label $net c metal3
+        port make $index
+        incr index
+    }
+
+    return [list $xmax [expr {2 * $ytop}]]
+}
+
+# int1 level: int1_sw on the left, ota1 in the channel's centre line, cmfb
+# right of ota1, phase and reference buses above, bias ports and supplies below
+
+# pin centre of a leaf's port, in the leaf's own coordinates
+proc int1_pin {cell name} {
+    load $cell
+    select top cell
+    findlabel $name
+    lassign [box values] x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+proc int1_bbox {cell} {
+    load $cell
+    select top cell
+    return [box values]
+}
+
+# metal3 runs horizontal, metal4 vertical, a via wherever the layer changes;
+# the ends are metal3 pins unless told (the cmfb's supply-side pins sit on
+# its own via, which a second one would overlap)
+proc int1_route {width points {first 3} {last 3}} {
+    set h [expr {$width / 2.0}]
+    set layers [list $first]
+    lassign [lindex $points 0] x0 y0
+    foreach point [lrange $points 1 end] {
+        lassign $point x y
+        if {$y == $y0} {
+            paint_box metal3 [expr {min($x0, $x) - $h}] [expr {$y - $h}] [expr {max($x0, $x) + $h}] [expr {$y + $h}]
+            lappend layers 3
+        } elseif {$x == $x0} {
+            paint_box metal4 [expr {$x - $h}] [expr {min($y0, $y) - $h}] [expr {$x + $h}] [expr {max($y0, $y) + $h}]
+            lappend layers 4
+        } else {
+            error "int1_route: diagonal step to $x $y"
+        }
+        set x0 $x
+        set y0 $y
+    }
+    lappend layers $last
+    for {set i 0} {$i < [llength $points]} {incr i} {
+        if {[lindex $layers $i] != [lindex $layers [expr {$i + 1}]]} {
+            via 3 {*}[lindex $points $i]
+        }
+    }
+}
+
+# top-level port over a leaf's pin or a rail
+proc int1_port {name index x y} {
+    pin_label $name [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] $index
+}
+
+# a leaf with its own origin at x y
+proc int1_place {cell x y} {
+    global int1_bbox
+    lassign $int1_bbox($cell) x1 y1
+    box values 0um 0um 0um 0um
+    getcell $cell
+    identify x$cell
+    move to [expr {$x + $x1}]um [expr {$y + $y1}]um
+    select clear
+}
+
+proc draw_int1 {} {
+    global int1_bbox
+    units microns
+
+    # leaf outlines and pins in their own coordinates
+    foreach cell {int1_sw ota1 cmfb} {
+        set int1_bbox($cell) [int1_bbox $cell]
+    }
+    foreach name {VINP VINN VREFP VREFN VCM VCMI XP XN OUTP OUTN P1 P1B P1E P1EB P2 P2B P2E P2EB D DB RST VDD VSS} {
+        set sw($name) [int1_pin int1_sw $name]
+    }
+    foreach name {INP INN OUTP OUTN CMC VBP VBPC VBN VBNC VDD VSS} {
+        set ota($name) [int1_pin ota1 $name]
+    }
+    foreach name {OUTP OUTN CMC VCM VBCM P1 P1B P2 P2B VDD VSS} {
+        set cm($name) [int1_pin cmfb $name]
+    }
+
+    cellname create int1
+    load int1
+    units microns
+
+    # ota1 centred on the array's mirror line at its inputs, past a 24 um channel
+    lassign $int1_bbox(int1_sw) swx1 swy1 swx2 swy2
+    lassign $int1_bbox(ota1) ox1 oy1 ox2 oy2
+    lassign $int1_bbox(cmfb) cx1 cy1 cx2 cy2
+    set otax [expr {$swx2 + 24.0 - $ox1}]
+    set otay [expr {-([lindex $ota(INP) 1] + [lindex $ota(INN) 1]) / 2.0}]
+    set cmx [expr {$otax + $ox2 + 6.0 - $cx1}]
+    set cmy [expr {$otay + [lindex $ota(CMC) 1] - [lindex $cm(CMC) 1]}]
+    int1_place int1_sw 0 0
+    int1_place ota1 $otax $otay
+    int1_place cmfb $cmx $cmy
+    foreach name [array names ota] {
+        lassign $ota($name) x y
+        set ota($name) [list [expr {$x + $otax}] [expr {$y + $otay}]]
+    }
+    foreach name [array names cm] {
+        lassign $cm($name) x y
+        set cm($name) [list [expr {$x + $cmx}] [expr {$y + $cmy}]]
+    }
+
+    # channel: one metal4 track a net, the input pair's routes equal in length
+    set track(OUTP) [expr {$swx2 + 5.0}]
+    set track(XP) [expr {$swx2 + 8.0}]
+    set track(XN) [expr {$swx2 + 11.0}]
+    set track(OUTN) [expr {$swx2 + 14.0}]
+    set top [expr {max($swy2, $cmy + $cy2)}]
+    set bottom [expr {min($swy1, $otay + $oy1)}]
+    set right [expr {$cmx + $cx2 + 6.0}]
+    set left [expr {$swx1 - 8.0}]
+    set outp_y [expr {$otay + $oy2 + 20.0}]
+    set outn_y [expr {$outp_y - 3.0}]
+
+    foreach {net pin} {XP INN XN INP} {
+        lassign $sw($net) xs ys
+        lassign $ota($pin) xo yo
+        int1_route 0.4 [list [list $xs $ys] [list $track($net) $ys] [list $track($net) $yo] [list $xo $yo]]
+    }
+    lassign $sw(OUTP) xs ys
+    lassign $ota(OUTP) xo yo
+    int1_route 0.4 [list [list $xs $ys] [list $track(OUTP) $ys] [list $track(OUTP) $yo] [list $xo $yo]]
+    lassign $sw(OUTN) xs ys
+    lassign $ota(OUTN) xo yo
+    int1_route 0.4 [list [list $xs $ys] [list $track(OUTN) $ys] [list $track(OUTN) $outn_y]]
+    int1_route 0.4 [list [list $track(OUTN) $yo] [list $xo $yo]]
+    via 3 $track(OUTN) $yo
+
+    # cmfb senses the outputs over the top of ota1, and meets its cmc head on
+    set gap [expr {$otax + $ox2 + 3.0}]
+    lassign $cm(OUTP) xc yc
+    int1_route 0.4 [list [list $xc $yc] [list [expr {$gap + 1.0}] $yc] [list [expr {$gap + 1.0}] $outp_y] [list $track(OUTP) $outp_y]]
+    via 3 $track(OUTP) $outp_y
+    int1_route 0.4 [list [list $track(OUTP) $outp_y] [list $track(OUTP) [lindex $sw(OUTP) 1]]]
+    lassign $cm(OUTN) xc yc
+    int1_route 0.4 [list [list $xc $yc] [list [expr {$gap - 0.5}] $yc] [list [expr {$gap - 0.5}] $outn_y] [list $track(OUTN) $outn_y]]
+    via 3 $track(OUTN) $outn_y
+    int1_route 0.4 [list $ota(CMC) $cm(CMC)]
+
+    # buses above the array: the shared phases, vcm, vbn to the cmfb, and vdd
+    set bus(P1) [expr {$top + 4.0}]
+    set bus(P1B) [expr {$top + 6.0}]
+    set bus(P2) [expr {$top + 8.0}]
+    set bus(P2B) [expr {$top + 10.0}]
+    set bus(VCM) [expr {$top + 12.0}]
+    set bus(VBN) [expr {$top + 14.0}]
+    set vdd_y [expr {$top + 19.0}]
+    set vss_y [expr {$bottom - 19.0}]
+    foreach net {P1 P1B P2 P2B} {
+        lassign $sw($net) xs ys
+        lassign $cm($net) xc yc
+        int1_route 0.3 [list [list $xs $ys] [list $xs $bus($net)] [list $xc $bus($net)] [list $xc $yc]] 3 4
+    }
+    lassign $sw(VCM) xs ys
+    lassign $cm(VCM) xc yc
+    int1_route 0.3 [list [list $xs $ys] [list [expr {$left + 6.0}] $ys] [list [expr {$left + 6.0}] $bus(VCM)] [list $xc $bus(VCM)] [list $xc $yc]] 3 4
+    lassign $ota(VBN) xo yo
+    lassign $cm(VBCM) xc yc
+    set below [expr {$bottom - 8.0}]
+    int1_route 0.3 [list [list $xo $yo] [list $xo $below] [list [expr {$right - 3.0}] $below] [list [expr {$right - 3.0}] $bus(VBN)] [list $xc $bus(VBN)] [list $xc $yc]] 3 4
+
+    # supply rails
+    paint_box metal3 $left [expr {$vdd_y - 1.0}] $right [expr {$vdd_y + 1.0}]
+    paint_box metal3 $left [expr {$vss_y - 1.0}] $right [expr {$vss_y + 1.0}]
+    lassign $sw(VDD) xs ys
+    int1_route 0.6 [list [list $xs $ys] [list [expr {$left + 3.0}] $ys] [list [expr {$left + 3.0}] $vdd_y]]
+    lassign $sw(VSS) xs ys
+    int1_route 0.6 [list [list $xs $ys] [list [expr {$left + 1.0}] $ys] [list [expr {$left + 1.0}] $vss_y]]
+    foreach {pin rail first} [list $ota(VDD) $vdd_y 3 $cm(VDD) $vdd_y 4 $ota(VSS) $vss_y 3 $cm(VSS) $vss_y 4] {
+        lassign $pin x y
+        int1_route 0.3 [list [list $x $y] [list $x $rail]] $first
+    }
+
+    # ports in the order of the subcircuit
+    set index 0
+    foreach name {VINP VINN VREFP VREFN VCM VCMI OUTP OUTN P1 P1B P1E P1EB P2 P2B P2E P2EB D DB RST} {
+        int1_port $name [incr index] {*}$sw($name)
+    }
+    foreach name {VBP VBPC VBN VBNC} {
+        int1_port $name [incr index] {*}$ota($name)
+    }
+    int1_port VDD [incr index] [expr {$left + 1.0}] $vdd_y
+    int1_port VSS [incr index] [expr {$left + 3.0}] $vss_y
+    return [list [expr {$right - $left}] [expr {$vdd_y - $vss_y + 2.0}]]
+}
+
+# magic reads an existing cell from disk instead of drawing it anew, so the
+# folder must start empty (the Makefile clears it)
+if {[catch {
+    units microns
+    file mkdir build/layout
+    cd build/layout
+    draw_ota1
+    draw_cmfb
+    draw_int1_sw
+    lassign [draw_int1] width height
+    writeall force
+    foreach cell {ota1 cmfb int1_sw int1} {
+        load $cell
+        gds write $cell
+    }
+    puts [format "int1 drawn, %.1f x %.1f um" $width $height]
+} problem]} {
+    puts stderr "int1.tcl: $problem"
+    exit 1
+}
+quit -noprompt
