@@ -72,25 +72,19 @@ C {lab_pin.sym} 400 400 0 0 {name=l36 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 440 430 0 0 {name=l37 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 400 0 0 {name=l38 sig_type=std_logic lab=VSS}
 T {nmos unit 8u/2u, 2.5 ua} 380 450 0 0 0.2 0.2 {}
-T {vbnc: cascode replica stacked on a sink diode at twice the unit density} 0 520 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M10 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {vbnc: cascode replica on the lower quarter tap, so the sinks keep a quarter of the supply} 0 520 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M10 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l39 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 600 0 0 {name=l40 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 20 630 0 0 {name=l41 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 20 600 0 0 {name=l42 sig_type=std_logic lab=VDD}
-T {half unit, 1.25 ua} -40 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 600 0 0 {name=M11 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {eighth unit, 0.3 ua, small against the tap current} -40 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 600 0 0 {name=M11 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 570 0 0 {name=l43 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 400 600 0 0 {name=l44 sig_type=std_logic lab=VBNC}
-C {lab_pin.sym} 440 630 0 0 {name=l45 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 440 630 0 0 {name=l45 sig_type=std_logic lab=TAPN}
 C {lab_pin.sym} 440 600 0 0 {name=l46 sig_type=std_logic lab=VSS}
-T {ota cascode density, source at nb like theirs} 380 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 600 0 0 {name=M20 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 570 0 0 {name=l47 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 820 600 0 0 {name=l48 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 860 630 0 0 {name=l49 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 860 600 0 0 {name=l50 sig_type=std_logic lab=VSS}
-T {2x density: nb is the sinks vds, 1.25 ua} 800 650 0 0 0.2 0.2 {}
+T {half the ota cascode density: 25 mv less vgs centres the sinks at 0.25 vdd, 0.3 ua} 380 650 0 0 0.2 0.2 {}
 T {vbp: top replica under its own cascode} 0 720 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M14 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l51 sig_type=std_logic lab=N5}
@@ -116,31 +110,25 @@ C {lab_pin.sym} 1240 800 0 0 {name=l64 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1280 830 0 0 {name=l65 sig_type=std_logic lab=PP}
 C {lab_pin.sym} 1280 800 0 0 {name=l66 sig_type=std_logic lab=VDD}
 T {pmos unit 8u/2u, wide for a low vdsat, 2.5 ua} 1220 850 0 0 0.2 0.2 {}
-T {vbpc: self-cascode composite, upper device at the ota cascode density} 0 920 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M12 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {vbpc: cascode replica hung from a quarter tap of vdd, so the top sources keep a quarter of the supply} 0 920 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M12 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l67 sig_type=std_logic lab=N6}
 C {lab_pin.sym} -20 1000 0 0 {name=l68 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 1030 0 0 {name=l69 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1000 0 0 {name=l70 sig_type=std_logic lab=VSS}
-T {half unit, 1.25 ua} -40 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1000 0 0 {name=M19 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {quarter unit, 0.6 ua} -40 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1000 0 0 {name=M19 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 970 0 0 {name=l71 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 400 1000 0 0 {name=l72 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 440 1030 0 0 {name=l73 sig_type=std_logic lab=N6}
 C {lab_pin.sym} 440 1000 0 0 {name=l74 sig_type=std_logic lab=VSS}
 T {cascode at ota density} 380 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1000 0 0 {name=M13 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 970 0 0 {name=l75 sig_type=std_logic lab=PX}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1000 0 0 {name=M13 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 970 0 0 {name=l75 sig_type=std_logic lab=TAPP}
 C {lab_pin.sym} 820 1000 0 0 {name=l76 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 860 1030 0 0 {name=l77 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 860 1000 0 0 {name=l78 sig_type=std_logic lab=VDD}
-T {ota pmos cascode density, 1.25 ua} 800 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1000 0 0 {name=M21 l=17u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 970 0 0 {name=l79 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1240 1000 0 0 {name=l80 sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 1280 1030 0 0 {name=l81 sig_type=std_logic lab=PX}
-C {lab_pin.sym} 1280 1000 0 0 {name=l82 sig_type=std_logic lab=VDD}
-T {long: its vgs excess over m13 is the tops vsd} 1220 1050 0 0 0.2 0.2 {}
+T {ota pmos cascode density and body bias, 0.6 ua} 800 1050 0 0 0.2 0.2 {}
 T {vcmi diode at twice vbn density} 0 1120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=M16 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l83 sig_type=std_logic lab=VDD}
@@ -158,3 +146,29 @@ C {sg13g2_pr/cap_cmim.sym} 840 1200 0 0 {name=C1 model=cap_cmim w=100u l=100u m=
 C {lab_pin.sym} 840 1170 0 0 {name=l91 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 840 1230 0 0 {name=l92 sig_type=std_logic lab=VSS}
 T {decoupling, 10 pf} 800 1250 0 0 0.2 0.2 {}
+T {quarter taps: two rppd segments, four, two; 2.9 ua at 1.2 v} 0 1320 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=R2 w=0.5u l=100u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1370 0 0 {name=l100 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 0 1430 0 0 {name=l101 sig_type=std_logic lab=TOP1}
+C {sg13g2_pr/rppd.sym} 420 1400 0 0 {name=R3 w=0.5u l=100u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 1370 0 0 {name=l102 sig_type=std_logic lab=TOP1}
+C {lab_pin.sym} 420 1430 0 0 {name=l103 sig_type=std_logic lab=TAPP}
+C {sg13g2_pr/rppd.sym} 840 1400 0 0 {name=R4 w=0.5u l=100u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 1370 0 0 {name=l104 sig_type=std_logic lab=TAPP}
+C {lab_pin.sym} 840 1430 0 0 {name=l105 sig_type=std_logic lab=BOT1}
+C {sg13g2_pr/rppd.sym} 1260 1400 0 0 {name=R5 w=0.5u l=100u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 1370 0 0 {name=l106 sig_type=std_logic lab=BOT1}
+C {lab_pin.sym} 1260 1430 0 0 {name=l107 sig_type=std_logic lab=BOT2}
+C {sg13g2_pr/rppd.sym} 1680 1400 0 0 {name=R6 w=0.5u l=100u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1680 1370 0 0 {name=l108 sig_type=std_logic lab=BOT2}
+C {lab_pin.sym} 1680 1430 0 0 {name=l109 sig_type=std_logic lab=BOT3}
+C {sg13g2_pr/rppd.sym} 2100 1400 0 0 {name=R7 w=0.5u l=100u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 1370 0 0 {name=l110 sig_type=std_logic lab=BOT3}
+C {lab_pin.sym} 2100 1430 0 0 {name=l111 sig_type=std_logic lab=TAPN}
+C {sg13g2_pr/rppd.sym} 2520 1400 0 0 {name=R8 w=0.5u l=100u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2520 1370 0 0 {name=l112 sig_type=std_logic lab=TAPN}
+C {lab_pin.sym} 2520 1430 0 0 {name=l113 sig_type=std_logic lab=BOT4}
+C {sg13g2_pr/rppd.sym} 2940 1400 0 0 {name=R9 w=0.5u l=100u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2940 1370 0 0 {name=l114 sig_type=std_logic lab=BOT4}
+C {lab_pin.sym} 2940 1430 0 0 {name=l115 sig_type=std_logic lab=VSS}
+T {50 kohm segments, separate for matching} -40 1450 0 0 0.2 0.2 {}
