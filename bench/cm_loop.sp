@@ -114,7 +114,10 @@ vsen servoon 0 0
 .save v(cmc1) v(cmg1) v(cmc2) v(cmg2) i(vbrk1) i(vbrk2)
 .control
 set num_threads=1
-tran 2n 19.0735u
+
+* cmc floats in the dc operating point, so the output cm can start at a rail
+* and the cmfb keeps about 0.7 of its error each clock, so 20 clocks are run
+tran 2n 38.147u
 let last = length(v(vdd)) - 1
 let vddval = v(vdd)[last]
 let vcmval = v(vcm)[last]

@@ -84,7 +84,10 @@ rcms cmservo xdut.cmc 1e12
 .save v(p1) v(p2) v(vcmi) v(xdut.sn) v(xdut.sp) v(w1p) v(w1n) v(vcm) v(vdd) v(xdut.xn) v(xdut.xp) v(xdut.gn) v(xdut.gp)
 .control
 set num_threads=1
-tran 2n 19.0735u
+
+* cmc floats in the dc operating point, so the output cm can start at a rail
+* and the cmfb keeps about 0.7 of its error each clock, so 20 clocks are run
+tran 2n 38.147u
 let vddval = v(vdd)[length(v(vdd)) - 1]
 let vcmval = v(vcm)[length(v(vcm)) - 1]
 let cmtran = (v(w1p)[length(v(vcm)) - 1] + v(w1n)[length(v(vcm)) - 1]) / 2

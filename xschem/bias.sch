@@ -84,7 +84,7 @@ C {lab_pin.sym} 440 570 0 0 {name=l43 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 400 600 0 0 {name=l44 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 440 630 0 0 {name=l45 sig_type=std_logic lab=TAPN}
 C {lab_pin.sym} 440 600 0 0 {name=l46 sig_type=std_logic lab=VSS}
-T {half the ota cascode density: 25 mv less vgs centres the sinks at 0.25 vdd, 0.3 ua} 380 650 0 0 0.2 0.2 {}
+T {half the ota cascode density, 25 mv less vgs centres the nmos window, 0.3 ua} 380 650 0 0 0.2 0.2 {}
 T {vbp: top replica under its own cascode} 0 720 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M14 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l51 sig_type=std_logic lab=N5}
@@ -146,7 +146,7 @@ C {sg13g2_pr/cap_cmim.sym} 840 1200 0 0 {name=C1 model=cap_cmim w=100u l=100u m=
 C {lab_pin.sym} 840 1170 0 0 {name=l91 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 840 1230 0 0 {name=l92 sig_type=std_logic lab=VSS}
 T {decoupling, 10 pf} 800 1250 0 0 0.2 0.2 {}
-T {quarter taps: two rppd segments, four, two; 2.9 ua at 1.2 v} 0 1320 0 0 0.3 0.3 {}
+T {quarter taps from eight rppd segments, 2.9 ua at 1.2 v} 0 1320 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=R2 w=0.5u l=100u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1370 0 0 {name=l100 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 1430 0 0 {name=l101 sig_type=std_logic lab=TOP1}
