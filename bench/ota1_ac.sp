@@ -78,9 +78,7 @@ let cmerr = abs(cmop - $vcmv)
 let cmterr = abs($cmtv - $vcmv)
 let tailvds = v(xamp.xota.tail)
 let opgood = (cmerr lt 0.02) * (cmterr lt 0.02)
-if opgood
-  show n : vsat vgs ids > sat_op.txt
-end
+show n : vsat vgs ids > sat_op.txt
 set opgoodv = "$&opgood"
 set tailv = "$&tailvds"
 if opgood = 0

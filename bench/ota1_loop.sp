@@ -128,9 +128,7 @@ op
 let cmop = (v(w1p) + v(w1n)) / 2
 let cmerr = abs(cmop - $vcmv)
 let phasegood = (cmerr lt 0.02) * (abs(v(p1) - 0) lt 0.05) * (abs(v(p2) - $vddv) lt 0.05)
-if phasegood
-  show n : vsat vgs ids > sat_p2.txt
-end
+show n : vsat vgs ids > sat_p2.txt
 set opgoodv = "$&phasegood"
 set cmerrv = "$&cmerr"
 echo "p2 charge transfer: output cm $&cmop"
@@ -181,9 +179,7 @@ op
 let cmop = (v(w1p) + v(w1n)) / 2
 let cmerr = abs(cmop - $vcmv)
 let phasegood = (cmerr lt 0.02) * (abs(v(p1) - $vddv) lt 0.05) * (abs(v(p2) - 0) lt 0.05)
-if phasegood
-  show n : vsat vgs ids > sat_p1.txt
-end
+show n : vsat vgs ids > sat_p1.txt
 set opgoodv = "$&phasegood"
 set cmerrv = "$&cmerr"
 echo "p1 unity gain: output cm $&cmop"

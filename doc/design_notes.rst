@@ -326,7 +326,7 @@ Crossings of the specification's ranges
 ---------------------------------------
 Each block's shortest bench was run once at the crossings of the supply, temperature and
 passive ranges with ``make crossings`` (``signoff sim sweeps/crossings.toml ...``,
-schematic, 2026-12-24), and ota2_loop again after its park was mended. slow_cold is the
+schematic leaves, 2026-12-24, after the divider-tap cascode bias below). slow_cold is the
 specification's own corner. bcs and wcs name the resistor and capacitor corners.
 
 .. list-table::
@@ -337,30 +337,115 @@ specification's own corner. bcs and wcs name the resistor and capacitor corners.
      - result
    * - slow_cold
      - ss, 1.08 V, -40 C, wcs
-     - every bench met (OTA1 gain 68.8 dB, int1_settle 588.5 ns)
+     - every bench met (OTA1 69.1 dB, saturation 113.3 mV, int1_settle 561.5 ns)
    * - fast_hot_low
      - ff, 1.08 V, 85 C, bcs
-     - OTA1's PMOS cascodes 10.4 mV in triode and OTA2's 27.9 mV, so ota1_ac and ota2_loop print no gain or margin; int1_settle 2573.4 ns; bias, clkgen, comp, cmfb, switch and int2_sign met
+     - int1_settle 3036.1 ns against 954 (margin_ns -2101.4); every other bench met (OTA1 61.4 dB, saturation 80.2 mV, OTA2 79.3 mV and 94.0 deg)
    * - slow_bcs_cold
      - ss, 1.08 V, -40 C, bcs
-     - every bench met (OTA1 67.8 dB, int1_settle 425.4 ns, early opening 6.1 ns)
+     - every bench met (OTA1 68.2 dB, int1_settle 408.2 ns)
    * - slow_bcs_hot
      - ss, 1.08 V, 85 C, bcs
-     - OTA1 gain 56.5 dB, OTA1 and OTA2 PMOS cascode margins 26.7 and 36.5 mV, int1_settle 944.1 ns with margin_ns -11.3; the others met
+     - every bench met (OTA1 62.1 dB, saturation 69.5 mV, OTA2 69.3 mV, int1_settle 807.5 ns)
    * - fast_wcs_hot
      - ff, 1.32 V, 85 C, wcs
-     - every bench met (OTA1 65.9 dB, early opening 8.6 ns)
+     - every bench met (OTA1 65.9 dB, int1_settle 672.9 ns)
    * - fast_wcs_cold
      - ff, 1.32 V, -40 C, wcs
-     - every bench met (OTA1 72.4 dB)
+     - every bench met (OTA1 70.7 dB, int1_settle 334.4 ns)
 
-Cause of the two misses: the PMOS window at 1.08 V and 85 C (output at VCM, top source
-and cascode together) leaves about 0.17 V of saturation margin to share, and VBPC's
-self-cascode replica moves that share from the top source to the cascode by about 0.26 V
-between -40 and 85 C (top 56 mV and cascode 255 mV at slow_cold, 178 mV and -10 mV at
-fast_hot_low). No constant shift of VBPC serves both ends, so the replica's temperature
-slope must follow the top source's saturation voltage. Fix: open, listed in
-signoff/pending with both crossings.
+Before the divider taps, fast_hot_low put the PMOS cascodes of both OTAs in triode (-10.4
+and -27.9 mV) and slow_bcs_hot gave OTA1 56.5 dB with 26.7 mV of margin. The remaining
+miss is a swing limit, not a bias one. After the step OTA1's high output sits at 0.853 V,
+which leaves 0.227 V for the PMOS top source and cascode against their 0.364 V of VDSAT
+at ff and 85 C, so OTA1's gain at 0.6 V swing is 28.7 dB. The held output then droops by
+about 0.08 mV/us over the 10 us hold (summing-node leakage at ff and 85 C, amplified by
+the low gain), and the last crossing of the 0.58 mV band comes at 3036 ns. It stays in
+signoff/pending as crossing_fast_hot_low.
+
+Cascode bias split by temperature instead of by supply
+-------------------------------------------------------
+Cause: VBPC came from a self-cascode whose long lower device gives a VGS difference that
+rises about 1.9 times from -40 to 85 C, while the top sources' VDSAT rises 1.6 times, so
+the PMOS window at 1.08 V (0.32 V cold, 0.18 V hot) was split wrongly at the hot end.
+Diodes of low density (W 0.15 to 2 um, L 0.3 to 12 um) and self-cascodes with other lower
+devices all showed a hot-to-cold ratio of 1.7 to 1.95, because the low-density device runs
+in moderate inversion; the best balanced worst margin among them was about 55 mV. A
+replica of the top source driven from VBP latched into triode through the VBP generator.
+The centred top-source VSD is close to a fixed share of the supply (0.257 VDD for the PMOS
+stack and 0.245 VDD for the NMOS stack) at every temperature.
+Fix: an rppd divider of eight 50 kOhm segments (2.9 uA at 1.2 V) sets a tap two segments
+below VDD and one two segments above VSS. VBPC is a PMOS replica of the OTA cascode at its
+own density and body bias with its source on the upper tap, and VBNC an NMOS cascode
+replica at half the OTA density on the lower tap. This departs from the review's proposed
+fix (a margin from a VGS difference): the replica still sets the cascode's VGS at the OTA
+density, and the margin is a share of the supply. Worst saturation margin over the four
+corners and six crossings: 69.5 mV (OTA1) and 69.3 mV (OTA2), both at slow_bcs_hot. The
+supply divider adds 2.95 uA at typ.
+
+Loop benches parked before the output common mode settled
+----------------------------------------------------------
+Cause: CMC floats in the DC operating point, so the clocked transient can start with the
+output common mode near a rail, and the switched-capacitor CMFB keeps about 0.7 of its
+error each clock. After 10 clocks OTA2 at slow_bcs_hot and OTA1 at fast_hot (extracted)
+were still 20.7 and 21.2 mV from VCM, and the benches refused their figures. The cmfb bench
+reads 0.6 to 2.6 mV of steady error at the same corners.
+Fix: ota1_loop, ota2_loop and cm_loop run 20 clocks (38.1 us) before the park.
+
+Device probes on a drawn cell
+-----------------------------
+Cause: the extraction names each finger as its own device (X0, X1, ...), so the benches'
+per-device saturation probes (@n.xamp.xota.xm1...[vsat]) named devices that no longer
+exist, and ngspice voided the runs of ota1_ac, ota1_loop and cm_loop.
+Fix: each operating point writes ngspice's device table (``show n : vsat vgs ids``), and
+tools/saturation.py takes the smallest margin over the devices under the block's instance
+path, leaving out dummies (gate on source). On the extracted ota1 it reads 164 working
+fingers, the schematic's total. cm_loop and noise no longer gate on saturation.
+
+Via regions under 0.2 um gave no cut
+------------------------------------
+Cause: the int1 level first drew its via3 regions 0.19 um square, the cut's own size.
+Magic's GDS output places cuts inside the drawn region less a border, so no cut came out:
+Magic's own extraction connected the routes, while the GDS that signoff judges left the
+cmfb open (LVS: 69 nets against 53). A via drawn on top of the cmfb's own via at its pin,
+0.15 um off centre, merged into one 0.19 by 0.34 um cut (V3.a).
+Fix: every via region is 0.2 um, and routes end on the cmfb's Metal4 at its top pins
+without a second via.
+
+A cell redrawn over its old file
+--------------------------------
+Cause: ``load`` reads a cell from build/layout if it is there, so a second run of the
+script painted over the first run's int1 and kept its shapes.
+Fix: the Makefile empties build/layout before each run, and the int1 level starts with
+``cellname create``.
+
+Generator details at minimum size
+---------------------------------
+At w = 0.5 um and l = 0.13 um the generator's via1 on gate and stripe came within 0.19 um
+on Metal2 (M2.b), ``full_metal 1`` kept guard-ring Metal1 that shorted the gates to the
+rails, and a gate contact on one side moved the ring within 0.3 um of the gate (pSD.j).
+cmfb's switches draw their own vias at the stripe centres, use ``full_metal 0`` and gate
+contacts on both sides, with the unused contact widened to 0.6 x 0.17 um (M1.d). In
+int1_sw every generator gate pad (0.28 x 0.29 um) was under the Metal2 minimum area
+(M2.d, 104 errors) and is extended to 0.28 x 0.59 um. In int1_sw the D and DB lines first
+stopped short of their port stubs, which LVS showed as unmatched gates.
+
+Summing-node wiring and the lane order of int1_sw
+-------------------------------------------------
+The first int1_sw put 445 and 453 fF on SP and SN against a 40 fF estimate, because every
+top-plate track ran the full array width. Starting each track at its first tab brought
+this to 378 and 381 fF, and ordering the trunks IP, SP, SN, IN made SP-IN and SN-IP equal
+(41.5 and 41.1 fF). Two mirrored orders of the Metal4 lane tracks (XP and XN within 1%)
+made int1_settle at slow_hot read 1011 ns, while slow_cold stayed near 610 ns: the error
+reached 0.002 mV about 0.65 us after P2 rose, climbed back to 0.66 mV at 0.8 to 1.0 us and
+decayed with about 0.3 us. The order AP AN RP RN XP XN JP JN VSS, kept, gives 630.9 ns
+(int1_sw extracted, ota1 schematic, old bias) with XP and XN at 219.1 and 202.1 fF. The
+source of that slow tail was not found, so int1_settle is sensitive to tens of fF on X.
+
+Gate area counted as wiring
+---------------------------
+The kit's Magic extraction counts gate area and perimeter as poly over substrate, which
+puts 89 fF on CMC and 28 fF on each OTA input to VSS. It is left as extracted.
 
 CPU time after the clock generator rework
 -----------------------------------------
@@ -399,3 +484,30 @@ BENCH``, schematic):
      - 24 s for the four corners
 
 mod still misses its 10-minute budget, which stands in signoff/pending as cpu_mod.
+
+CPU time with the drawn leaves
+------------------------------
+With ota1, cmfb and int1_sw extracted, one mod run took 53 min at typ, 48 at slow_cold,
+47 at slow_hot and 50 at fast_hot (wall time of each single-threaded run in the sign-off
+run ``make test`` of 2026-12-24, with the four corners running side by side). The
+extraction gives every finger its own PSP instance (164 working fingers and their dummies
+in ota1 against 15 devices in its schematic), and the device evaluations set the time.
+The loop benches also run 20 clocks instead of 10. The whole .ci/run took about 90
+minutes against its 45. Merging the parallel fingers of each device into one instance of
+the summed width, in a netlist of the project's own that signoff accepts as the cell's
+extraction, is the next step; it is not done, and cpu_mod stays in signoff/pending.
+
+Planted faults on drawn cells
+-----------------------------
+Cause: four of the five planted faults of the modulator stopped catching in the sign-off
+run of 2026-12-24. xout_pmos_gate, jout_pmos_gate and fault_half_tail patch the leaf
+schematics, which the benches no longer simulate once the leaf is drawn. fault_vbcm_open
+left ota1_ac without its device table, because the table was written only at an accepted
+operating point, so the saturation script stopped the run instead of the row failing.
+Fix: ota1_ac, ota1_loop and ota2_loop write the table at every operating point.
+xout_pmos_gate and jout_pmos_gate make their slip in layout/int1.tcl (build ``make
+netlists layout``); xout_ron then reads 144.8 kOhm at slow_cold. Under a layout fault only
+the nets labelled in a cell's top level keep their names, and int1_leak probes int1_sw's
+plate nets, which are not labelled, so jout_pmos_gate stops on missing vectors. A layout
+form of fault_half_tail (the tail row at 4 um fingers) broke the TAIL net instead of
+halving the current. Both stay listed misses in signoff/pending.

@@ -4,9 +4,11 @@ Design review
 Each finding of the design reviews has a line below with its failing case, its fix and the
 test or run that covers it. R1 to R11 come from the review of the plan, S1 and S2 from its
 second review, and D1 to D8 from the review of the first step (the whole circuit at typ).
-Figures are schematic. Unless a line names another run, they come from ``signoff sim
-signoff/papsd2.toml BENCH --corner typ,slow_cold,slow_hot,fast_hot`` of 2026-12-24 on the
-design as it stands (the runs that the README's results table names).
+Unless a line names another run, figures come from the sign-off run ``make test`` of
+2026-12-24 on the design as it stands (the run that the README's results table names), in
+which ota1, cmfb and int1_sw are simulated extracted (capacitance only) and the other
+blocks from their schematics. int1's own figures come from signoff/int1.toml, on the
+whole drawn int1 extracted.
 
 .. list-table::
    :header-rows: 1
@@ -21,32 +23,32 @@ design as it stands (the runs that the README's results table names).
      - At 1.08 V and -40 C a transmission gate at VDD/2 is nearly off, so the CS path reaches tens of kOhm and int1 neither settles nor converts.
      - serious
      - S-side plates sit at VCMI with short NMOS switches. Plates at VCM, VIN and OUT use transmission gates of long-L devices, sized for the 2.5 kOhm CS-path and 5 kOhm X-OUT budgets.
-     - switch bench, rows cs_path_ron, xout_ron and jout_ron at every corner: 1.62, 1.14 and 0.64 kOhm at slow_cold, met. int1_settle at slow_cold 588.5 ns, met.
+     - switch bench, rows cs_path_ron, xout_ron and jout_ron at every corner: 1.62, 1.14 and 0.64 kOhm at slow_cold, met. int1_settle at slow_cold 594.3 ns, met.
    * - R2
      - OTA1's input sits at VCM, not VCMI, because X follows OUT in P1. A PMOS pair would starve its tail.
      - serious
      - NMOS input pair designed for VCM. VCMI is used only on the S side of int1.
-     - ota1_ac and ota1_loop print the tail VDS and the smallest VDS - VDSAT of OTA1, and print no figure when a device leaves saturation. Tail VDS 0.24 V and smallest margin 55.3 mV at slow_cold, met at every corner (rows ota1_ac_saturation and ota1_loop_saturation, at least 50 mV).
+     - ota1_ac prints the tail VDS, and ota1_ac and ota1_loop the smallest VDS - VDSAT over OTA1's working fingers (rows ota1_ac_saturation and ota1_loop_saturation, at least 50 mV). Tail VDS 0.23 V at slow_cold, smallest margin 79.5 mV at slow_hot, met at every corner.
    * - R3
      - The P1 unity-gain configuration of OTA1 and the hold configuration of OTA2 have less phase margin than charge transfer.
      - serious
      - Every phase configuration is simulated and judged by the locked row.
-     - ota1_loop prints pm_deg for P2 transfer and P1 unity gain, ota2_loop for transfer and hold. OTA1 91.8 deg worst (fast_hot), met. OTA2: see the README's results table and signoff/pending for the slow_cold P1 transfer.
+     - ota1_loop prints pm_deg for P2 transfer and P1 unity gain, ota2_loop for transfer and hold. OTA1 91.8 deg worst (fast_hot), OTA2 92.5 deg worst (slow_hot), met.
    * - R4
      - OTA1 gain collapses at the w1 peak at 1.08 V, and no row sees it.
      - serious
      - ota1_ac prints gain against output swing, which the model will take at each corner.
-     - ota1_ac prints gain_db_swing_300 and gain_db_swing_600: 43.1 and 25.4 dB at slow_hot against 60.9 dB at rest. The model that takes the table is not built yet and is listed in signoff/pending.
+     - ota1_ac prints gain_db_swing_300 and gain_db_swing_600: 51.0 and 25.7 dB at slow_hot against 63.5 dB at rest. The model that takes the table is not built yet and is listed in signoff/pending.
    * - R5
      - Floating SC nodes give the AC and .noise benches a railed operating point.
      - serious
-     - Operating point from a clocked transient, floating nodes held through 1 TOhm, and nothing printed unless the output common mode is within 20 mV of VCM and every OTA device is saturated.
+     - Operating point from a clocked transient (20 clocks in the loop benches), floating nodes held through 1 TOhm, and nothing printed unless the output common mode is within 20 mV of VCM. Saturation is judged by its own rows.
      - ota1_ac, ota1_loop, ota2_loop, cm_loop and noise carry the check. Planted fault fault_vbcm_open (OTA1's CMFB reference on a misspelt net): ota1_ac prints nothing and ota1_gain fails (checked at typ on a patched copy).
    * - R6
      - int1_settle judged against the wrong final value or the wrong step could pass a slow OTA or fail a good one.
      - serious
      - 0 to 0.6 V differential step, final value after a P2 held for 10 us, last entry into 0.1% timed from P2 rising.
-     - int1_settle: 588.5 ns slow_cold, 601.2 ns slow_hot, met. Planted fault fault_half_tail (OTA1's tail drawn with half its fingers): 1083.0 ns at slow_hot, caught (checked on a patched copy).
+     - int1_settle on the drawn int1: 596.7 ns slow_cold, 754.5 ns slow_hot, met. Planted fault fault_half_tail (OTA1's tail with half its fingers) caught 1083.0 ns at slow_hot on the schematic, but its patch edits xschem/ota1.sch, which the benches no longer simulate now that ota1 is drawn: a listed miss in signoff/pending until its layout form is made.
    * - R7
      - A comparator timed for the gap before P2 gives a different loop, and the DC density cannot tell.
      - serious
@@ -61,12 +63,12 @@ design as it stands (the runs that the README's results table names).
      - Whole-modulator runs exceed CI's time.
      - serious
      - TMAX 10 ns, no supply ramp in mod, RST then 16 warm-up clocks, .save of the nodes read only.
-     - See D6. Not met: mod takes 21 to 24 CPU minutes a run against 10.
+     - See D6. Not met: mod takes over 21 CPU minutes a run against 10 (signoff/pending, cpu_mod).
    * - R10
      - int2's sample closes when P2E opens, before the 954 ns of the settling row.
      - minor
      - int1_settle also prints margin_ns to int2's sample opening.
-     - Project row int1_settle_margin, at least 0 ns at every corner: 15.4 ns worst (fast_hot, where int1 settles in 919.8 ns), met.
+     - Project row int1_settle_margin, at least 0 ns at every corner: 174.8 ns worst (slow_hot), met.
    * - R11
      - The sinc3 output coding contradicted itself.
      - minor
@@ -76,12 +78,12 @@ design as it stands (the runs that the README's results table names).
      - OTA2's NMOS pair at VCMI (0.3 V) starves its tail at slow_cold, because int2 has no CCDS to shift its input to VCM.
      - serious
      - OTA2 has a PMOS input pair, which suits its summing node at VCMI.
-     - ota2_loop and cmfb print OTA2's saturation margin and common mode. cm_settle 3.1 mV worst, met. ota2_loop_saturation: see the README and signoff/pending.
+     - ota2_loop and cmfb print OTA2's saturation margin and common mode. cm_settle 2.4 mV worst, ota2_loop_saturation 79.3 mV worst (slow_hot), met.
    * - S2
      - int1 is never drawn as one cell, so its extracted settling would miss the routing and the CMFB.
      - serious
      - int1 is drawn as one cell holding ota1, int1_sw, cmfb and their routing, with DRC and LVS on that cell and its extraction used for int1_settle and the OTA1 rows.
-     - signoff/int1.toml lists int1 as its one cell and judges int1_settle there. Not drawn yet: listed in signoff/pending (int1:spec:int1_settle, int1_layout).
+     - layout/int1.tcl draws int1 as one cell. signoff/int1.toml: DRC clean, LVS match, int1_settle extracted 596.7 ns (slow_cold) and 754.5 ns (slow_hot), met. Planted fault int1_pair_swapped (the pair's tracks exchanged at the int1 level) fails lvs. The rule rows stand open as a tool item (signoff/pending); make layout-rules finds no violation, LU.b worst 5.44 um.
    * - D1
      - The mod bench's DOUT load buffer was wired output to DOUT, so it fought the comparator and most of the recorded power was that fight.
      - serious
@@ -90,18 +92,18 @@ design as it stands (the runs that the README's results table names).
    * - D2
      - VBPC and VBNC were resistor drops that scale with the core's delta-VGS, so OTA1's cascodes starved at slow_hot and fell into triode at fast_hot.
      - serious
-     - Wide-swing cascode bias from replicas at the OTA devices' own current density with matched body bias, and an rppd core resistor.
-     - Rows ota1_ac_saturation, ota1_loop_saturation and ota2_loop_saturation, at least 50 mV at every corner. OTA1: 55.3 mV worst (slow_cold), met. OTA2: see signoff/pending. ota1_gain 60.9 dB worst (slow_hot), met.
+     - Cascode replicas at the OTA devices' own current density with matched body bias hang from the quarter taps of an rppd supply divider, so the margin is a share of the supply. This departs from the review's proposed VGS-difference margin: every such generator tried had a temperature slope that split the 1.08 V PMOS window wrongly at 85 C (design notes).
+     - Rows ota1_ac_saturation, ota1_loop_saturation and ota2_loop_saturation, at least 50 mV at every corner: 79.8, 79.5 and 79.3 mV worst (slow_hot), met; 69.5 mV worst over the six crossings (schematic). ota1_gain 63.5 dB worst (slow_hot), met.
    * - D3
      - OTA1's tail (22 units) exceeded each top source (18), so a fold node starved in the transfer step.
      - serious
      - Top sources carry the whole tail with margin (fold current raised from 7 to 13 units), with one-transistor boosters on the NMOS cascodes to keep the gain.
-     - int1_settle 601.2 ns at slow_hot (1033.6 ns before), margin_ns 323.2 ns, met.
+     - int1_settle 749.3 ns at slow_hot with int1_sw, ota1 and cmfb extracted (1033.6 ns before the fix), margin_ns 174.8 ns, met.
    * - D4
      - In P1 the summing-side plate of CINT sat at VCMI - w1/2, near 0 V at the w1 peak, where its switches leak at fast_hot.
      - serious
      - Both CINT plates float in P1 behind a P2 transmission gate to OUT, with a 1 pF unit on the summing-side plate to hold the pair against the switch's charge.
-     - int1_leak holds w1 at its peak: rows int1_plate_min and int1_plate_headroom (at least 0.1 V) and int1_cint_loss (at most 0.1 mV a clock). 0.157 V, 0.119 V and 0.052 mV worst, met (before the fix -0.012 V and 13.3 mV at fast_hot). Planted fault jout_pmos_gate must fail int1_plate_min.
+     - int1_leak holds w1 at its peak: rows int1_plate_min and int1_plate_headroom (at least 0.1 V) and int1_cint_loss (at most 0.1 mV a clock). 0.163 V, 0.128 V and 0.076 mV worst, met (before the fix -0.012 V and 13.3 mV at fast_hot). Planted fault jout_pmos_gate (the J-OUT gate's PMOS on P2, now in layout/int1.tcl) must fail int1_plate_min; under a layout fault int1_leak can't probe int1_sw's unlabelled plate nets, so it stands as a listed miss in signoff/pending. Planted fault xout_pmos_gate, the same slip in the X-OUT gate, fails xout_ron (144.8 kOhm at slow_cold on a patched copy).
    * - D5
      - The bias start-up bench could not fail: the 0.5 V dip did not stop the core, leakage started the bare core, and the reference copy had the same start-up.
      - serious
@@ -116,7 +118,7 @@ design as it stands (the runs that the README's results table names).
      - Each CMFB closes a continuous-time loop through its capacitors, and no bench showed its margin.
      - serious
      - None needed in the CMFB, once shown.
-     - cm_loop prints cm_pm_deg for OTA1 (P2 transfer, P1 unity gain) and OTA2 (P1 transfer, P2 hold), row cm_pm at least 60 deg: 65.6 deg worst, met where printed; see signoff/pending for the configurations that print nothing.
+     - cm_loop prints cm_pm_deg for OTA1 (P2 transfer, P1 unity gain) and OTA2 (P1 transfer, P2 hold), row cm_pm at least 60 deg: 68.4 deg worst (slow_cold), met in all 16 configurations.
    * - D8
      - Schematics were typed out by a Python library, and the mod bench named the kit by an absolute path.
      - minor

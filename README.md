@@ -30,32 +30,47 @@ input x is 0.5 + x / 0.4 V.
 
 ## Results
 
-Figures are from the schematic (no layout is drawn yet), at the four corners of the
-specification, from the runs `signoff sim signoff/papsd2.toml BENCH --corner
-typ,slow_cold,slow_hot,fast_hot` of 2026-12-24 on this design (mod all four corners;
-ota2_loop and cm_loop after the OTA2 park was mended). int1_offset is from the sign-off
-run `make test` of the same day, over its 40 seeds. A dash means the corner is not judged
+ota1, cmfb and int1_sw are drawn (layout/int1.tcl) and every modulator bench simulates
+them extracted (capacitance only); the other blocks are simulated from their schematics.
+Figures are from the sign-off run `make test` (.ci/run on a clean clone) of 2026-12-24, at
+the four corners of the specification, int1_offset over its 40 seeds. The schematic
+column gives the same row from `signoff sim signoff/papsd2.toml BENCH --corner
+typ,slow_cold,slow_hot,fast_hot` of the same day with the same bias (6 seeds for
+int1_offset), at the corner where the row is worst. A dash means the corner is not judged
 for that row.
 
-| row | limit | typ | slow_cold | slow_hot | fast_hot | state |
-|---|---|---|---|---|---|---|
-| mod_typ, density error at 60 mV | <= 0.02 | 0.0016 | - | - | - | met |
-| mod_all, density error at 60 mV | <= 0.02 | 0.0016 | 0.0016 | 0.0016 | 0.0016 | met |
-| power (uW) | <= 250 | 217.5 | (120.4) | (192.1) | (354.0) | met |
-| ota1_gain (dB) | >= 60 | 67.0 | 68.8 | 60.9 | 62.3 | met |
-| ota1_pm, worst of P2 transfer and P1 unity gain (deg) | >= 60 | 92.1 | 94.1 | 93.9 | 91.8 | met |
-| ota2_pm, worst of P1 transfer and P2 hold (deg) | >= 60 | 94.0 | 93.3 | 92.4 | 94.1 | met |
-| int1_settle (ns) | <= 954 | (701.6) | 588.5 | 601.2 | (919.8) | met |
-| int1_offset, mean + 3 sigma (mV) | +-2 | - | -0.09 to 0.09 | 0.46 to 0.70 | - | met |
-| cm_settle (mV) | <= 20 | 1.3 | 3.1 | 1.9 | 2.1 | met |
-| bias_start (us) | <= 50 | 0.30 | 0.51 | 0.34 | 0.23 | met |
-| noise, estimate (uVrms, stretch) | <= 15 | 6.9 | 6.2 | 7.8 | 7.6 | met |
-| sndr, agree, sinc3 rows | | | | | | not built |
+| row | limit | typ | slow_cold | slow_hot | fast_hot | schematic, worst | state |
+|---|---|---|---|---|---|---|---|
+| mod_typ, density error at 60 mV | <= 0.02 | 0.0016 | - | - | - | 0.0016 | met |
+| mod_all, density error at 60 mV | <= 0.02 | 0.0016 | 0.0055 | 0.0016 | 0.0055 | 0.0016 | met |
+| power (uW) | <= 250 | 220.6 | (116.6) | (190.1) | (368.9) | 217.5 (typ, before the bias divider) | met |
+| ota1_gain (dB) | >= 60 | 66.9 | 69.2 | 63.5 | 64.9 | 63.5 | met |
+| ota1_pm, worst of P2 transfer and P1 unity gain (deg) | >= 60 | 92.0 | 93.7 | 93.6 | 91.8 | 92.0 | met |
+| ota2_pm, worst of P1 transfer and P2 hold (deg) | >= 60 | 93.9 | 93.6 | 92.5 | 93.9 | 92.5 | met |
+| int1_settle (ns) | <= 954 | (698.3) | 594.3 | 749.3 | (658.8) | 700.0 | met |
+| int1_offset, mean -+ 3 sigma (mV) | +-2 | - | -0.28 to -0.15 | 0.11 to 0.47 | - | 0.47 to 0.65 (slow_hot, 6 seeds) | met |
+| cm_settle (mV) | <= 20 | 1.0 | 0.2 | 0.5 | 2.4 | not run with this bias | met |
+| bias_start (us) | <= 50 | 0.28 | 0.51 | 0.33 | 0.21 | 0.51 | met |
+| noise, estimate (uVrms, stretch) | <= 15 | 6.9 | 6.2 | 7.7 | 7.6 | 7.7 | met |
+| sndr, agree, sinc3 rows | | | | | | | not built |
 
 Figures in brackets are printed at corners that the row does not judge. Power at
 fast_hot is the IP's own current at 1.32 V and 85 C on the fast process.
 
-Project rows (same runs, schematic):
+Extraction moves int1_settle by +32 to +49 ns (698.3 against 666.5 ns at typ, 594.3
+against 561.5 at slow_cold, 749.3 against 700.0 at slow_hot, 658.8 against 636.0 at
+fast_hot) and shifts int1_offset's mean by -0.22 mV at slow_cold and about -0.27 mV at slow_hot; the OTA
+gains, phase margins and saturation margins move by under 0.1 dB, 0.5 deg and 1 mV.
+
+The drawn int1 (signoff/int1.toml, the same run): 724.6 x 483.3 um, DRC clean, LVS match,
+int1_settle on the whole extracted cell with its routing 596.7 ns at slow_cold and 754.5
+ns at slow_hot (limit 954). tools/layout_rules.py on its GDS finds no violation of LU.b
+(worst tie distance 5.44 um) or of the wide-metal spacing rules (`make layout-rules`);
+signoff can't judge those rows, which stand in signoff/pending as a tool item.
+
+![int1 layout](doc/plots/int1_layout.png)
+
+Project rows (same run, extracted leaves):
 
 | row | limit | worst figure | corner |
 |---|---|---|---|
@@ -64,21 +79,21 @@ Project rows (same runs, schematic):
 | latch_after_p1 / latch_before_p1 (ns) | >= 0 | 6.0 / 18.8 | fast_hot |
 | comp_decide (ns) | <= 500 | 2.29 | slow_cold |
 | comp_offset / comp_hysteresis (mV) | +-30 / +-5 | 1 / -1.6 | fast_hot |
-| int1_settle_margin (ns) | >= 0 | 15.4 | fast_hot |
-| int2_dac_step (V) | -0.2625 to -0.2375 | -0.2483 | slow_hot |
-| int2_input_gain | 0.475 to 0.525 | 0.4977 | slow_hot |
+| int1_settle_margin (ns) | >= 0 | 174.8 | slow_hot |
+| int2_dac_step (V) | -0.2625 to -0.2375 | -0.2485 | slow_hot |
+| int2_input_gain | 0.475 to 0.525 | 0.4979 | slow_hot |
 | cs_path_ron / xout_ron / jout_ron (kOhm) | <= 2.5 / 5 / 0.8 | 1.62 / 1.14 / 0.64 | slow_cold |
-| int1_plate_min / int1_plate_headroom (V) | >= 0.1 | 0.157 / 0.119 | slow_cold / slow_hot |
-| int1_cint_loss (mV a clock) | +-0.1 | 0.052 | fast_hot |
-| ota1_ac / ota1_loop / ota2_loop saturation (mV) | >= 50 | 55.8 / 55.3 / 58.6 | slow_cold |
-| cm_pm (deg) | >= 60 | 65.6 | slow_cold |
+| int1_plate_min / int1_plate_headroom (V) | >= 0.1 | 0.163 / 0.128 | slow_cold / slow_hot |
+| int1_cint_loss (mV a clock) | +-0.1 | 0.076 | slow_cold |
+| ota1_ac / ota1_loop / ota2_loop saturation (mV) | >= 50 | 79.8 / 79.5 / 79.3 | slow_hot |
+| cm_pm (deg) | >= 60 | 68.4 | slow_cold |
 | startup_share (%) | <= 1 | 0.0005 | fast_hot |
 | dout_low / dout_high (% of VDD) | <= 10 / >= 90 | 0.0005 / 99.98 | fast_hot |
 
 The crossings of the specification's ranges (`make crossings`) are recorded in the design
-notes. Two of them miss: at 1.08 V and 85 C with the low-resistance passives (fast and slow
-process) the PMOS cascodes of both OTAs leave saturation and int1 settles late. Both stand
-in signoff/pending with the open items.
+notes. One of them misses: at 1.08 V and 85 C on the fast process with the low-resistance
+passives int1 settles in 3036 ns, because OTA1's PMOS stack runs out of headroom at the
+full 0.6 V swing. It stands in signoff/pending with the open items.
 
 ## Use
 
@@ -86,10 +101,13 @@ in signoff/pending with the open items.
 |---|---|
 | `make sim` | netlists every leaf schematic and simulates the whole modulator at the typical corner (`signoff sim signoff/papsd2.toml mod --corner typ`) |
 | `make test` | the project's test: netlists, unit tests of the project's measurement scripts, `signoff run` on each configuration in signoff/, then the open list signoff/pending |
+| `make layout` | draws int1 and its leaves with Magic (layout/int1.tcl) into build/layout |
+| `make layout-rules` | the kit's LU.b and wide-metal spacing rules on int1's GDS (tools/layout_rules.py) |
+| `make plots` | renders doc/plots/int1_layout.png from int1's GDS (tools/plot_layout.py) |
 | `make crossings` | each block's shortest bench at the crossings of supply, temperature and passive corners (sweeps/crossings.toml), outside CI |
 
 The project needs `signoff`, the sign-off command installed on the design machines, with
-ngspice, xschem and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a `signoff run` whose last
+ngspice, xschem, Magic, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a `signoff run` whose last
 line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that
 failed is on the open list in signoff/pending, which `make test` prints.
 
@@ -100,7 +118,8 @@ failed is on the open list in signoff/pending, which `make test` prints.
 | xschem/ | leaf cells (bias, ota1, ota2, cmfb, int1_sw, int2_sw, comp, clkgen), each edited directly |
 | netlist/ | hand-written SPICE of the levels above: int1, int2, papsd2 |
 | bench/ | ngspice testbenches, one a figure group |
-| tools/ | measurement scripts (density counter, layout rule measurement), with tests in tests/ |
+| layout/ | int1.tcl, the Magic script that draws ota1, cmfb, int1_sw and int1 on the kit's device generators |
+| tools/ | measurement scripts (density counter, saturation margin, layout rule measurement) and the layout plot, with tests in tests/ |
 | signoff/ | the sign-off configurations (papsd2, and int1 as one drawn cell), the locked limits and the open list |
 | sweeps/ | configurations for runs outside CI |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes and the layout plot |
