@@ -33,7 +33,8 @@ input x is 0.5 + x / 0.4 V.
 ota1, cmfb and int1_sw are drawn (layout/int1.tcl) and every modulator bench simulates
 them extracted (capacitance only); the other blocks are simulated from their schematics.
 Figures are from the sign-off run `make test` (.ci/run on a clean clone) of 2026-12-24, at
-the four corners of the specification, int1_offset over its 40 seeds. The schematic
+the four corners of the specification, int1_offset over its 40 seeds. That run's spec rows
+are the ones below; its faults check failed and was mended after it (design notes). The schematic
 column gives the same row from `signoff sim signoff/papsd2.toml BENCH --corner
 typ,slow_cold,slow_hot,fast_hot` of the same day with the same bias (6 seeds for
 int1_offset), at the corner where the row is worst. A dash means the corner is not judged
