@@ -657,6 +657,17 @@ proc int1_sw_row {half x0 devices} {
     return $x
 }
 
+# a switch row of the p half above the array and its n twin below; returns the row's end
+proc int1_sw_rows {x0 devices} {
+    set xend [int1_sw_row 1 $x0 $devices]
+    foreach dev $devices {
+        lset dev 0 [string replace [lindex $dev 0] end end n]
+        lappend twins $dev
+    }
+    int1_sw_row -1 $x0 $twins
+    return $xend
+}
+
 proc draw_int1_sw {} {
     global int1_sw_rows int1_sw_plates int1_sw_lines int1_sw_shared int1_sw_band0 int1_sw_taps
     array unset int1_sw_taps
@@ -708,13 +719,7 @@ proc draw_int1_sw {} {
         {xmrpdp pmos 6 0.13 1 VREFP RPP D}
     }
     set x0 [expr {5.0 + 1.0 * [llength $int1_sw_shared] + 4.0}]
-    set xend [int1_sw_row 1 $x0 $leftp]
-    set leftn {}
-    foreach dev $leftp {
-        lset dev 0 [string replace [lindex $dev 0] end end n]
-        lappend leftn $dev
-    }
-    int1_sw_row -1 $x0 $leftn
+    set xend [int1_sw_rows $x0 $leftp]
 
     set xc(-1) [expr {$xend + 4.0 + $h5}]
     for {set c 0} {$c < 8} {incr c} {
@@ -876,13 +881,7 @@ proc draw_int1_sw {} {
         {xmonpp pmos 9 0.5 4 OUTP JP P2B}
     }
     set xr0 [expr {$trunkx(IN) + 1.5 + 4.0}]
-    set xright [int1_sw_row 1 $xr0 $rightp]
-    set rightn {}
-    foreach dev $rightp {
-        lset dev 0 [string replace [lindex $dev 0] end end n]
-        lappend rightn $dev
-    }
-    int1_sw_row -1 $xr0 $rightn
+    set xright [int1_sw_rows $xr0 $rightp]
     set xmax [expr {$xright + 4.0}]
 
     # shared nets: a metal4 riser joins the two lines near the left edge
@@ -1096,29 +1095,23 @@ proc draw_int1 {} {
     set outp_y [expr {$otay + $oy2 + 20.0}]
     set outn_y [expr {$outp_y - 3.0}]
 
-    foreach {net pin} {XP INN XN INP} {
+    foreach {net pin} {XP INN XN INP OUTP OUTP} {
         lassign $sw($net) xs ys
         lassign $ota($pin) xo yo
         int1_route 0.4 [list [list $xs $ys] [list $track($net) $ys] [list $track($net) $yo] [list $xo $yo]]
     }
-    lassign $sw(OUTP) xs ys
-    lassign $ota(OUTP) xo yo
-    int1_route 0.4 [list [list $xs $ys] [list $track(OUTP) $ys] [list $track(OUTP) $yo] [list $xo $yo]]
+    # outn's track runs on past ota1 up to the cmfb's route
     lassign $sw(OUTN) xs ys
     lassign $ota(OUTN) xo yo
     int1_route 0.4 [list [list $xs $ys] [list $track(OUTN) $ys] [list $track(OUTN) $outn_y]]
-    int1_route 0.4 [list [list $track(OUTN) $yo] [list $xo $yo]]
-    via 3 $track(OUTN) $yo
+    int1_route 0.4 [list [list $track(OUTN) $yo] [list $xo $yo]] 4
 
     # cmfb senses the outputs over the top of ota1, and meets its cmc head on
     set gap [expr {$otax + $ox2 + 3.0}]
     lassign $cm(OUTP) xc yc
-    int1_route 0.4 [list [list $xc $yc] [list [expr {$gap + 1.0}] $yc] [list [expr {$gap + 1.0}] $outp_y] [list $track(OUTP) $outp_y]]
-    via 3 $track(OUTP) $outp_y
-    int1_route 0.4 [list [list $track(OUTP) $outp_y] [list $track(OUTP) [lindex $sw(OUTP) 1]]]
+    int1_route 0.4 [list [list $xc $yc] [list [expr {$gap + 1.0}] $yc] [list [expr {$gap + 1.0}] $outp_y] [list $track(OUTP) $outp_y]] 3 4
     lassign $cm(OUTN) xc yc
-    int1_route 0.4 [list [list $xc $yc] [list [expr {$gap - 0.5}] $yc] [list [expr {$gap - 0.5}] $outn_y] [list $track(OUTN) $outn_y]]
-    via 3 $track(OUTN) $outn_y
+    int1_route 0.4 [list [list $xc $yc] [list [expr {$gap - 0.5}] $yc] [list [expr {$gap - 0.5}] $outn_y] [list $track(OUTN) $outn_y]] 3 4
     int1_route 0.4 [list $ota(CMC) $cm(CMC)]
 
     # buses above the array: the shared phases, vcm, vbn to the cmfb, and vdd
