@@ -25,11 +25,11 @@ build/netlist/%.spice: xschem/%.sch
 build/netlist/int1_cell.spice: netlist/int1.spice build/netlist/ota1.spice build/netlist/int1_sw.spice build/netlist/cmfb.spice
 	cat build/netlist/ota1.spice build/netlist/int1_sw.spice build/netlist/cmfb.spice netlist/int1.spice > $@
 
-# magic reads a cell from disk before drawing it anew, so the folder starts empty
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/int1.gds
 
+# magic reads a cell from disk before drawing it anew, so the folder starts empty
 build/layout/int1.gds: layout/int1.tcl
 	rm -rf build/layout
 	mkdir -p build/layout
