@@ -27,7 +27,10 @@ build/netlist/int1_cell.spice: netlist/int1.spice build/netlist/ota1.spice build
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/int1.gds
+LEAVES := ota1 cmfb int1_sw
+
+layout: build/layout/int1.gds build/merged/ota1.spice
+
 
 # magic reads a cell from disk before drawing it anew, so the folder starts empty
 build/layout/int1.gds: layout/int1.tcl
@@ -36,6 +39,16 @@ build/layout/int1.gds: layout/int1.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl </dev/null > build/layout.log 2>&1 \
 	  || { tail -20 build/layout.log; exit 1; }
 	@grep -q '^int1 drawn' build/layout.log || { tail -20 build/layout.log; echo "layout/int1.tcl did not finish"; exit 1; }
+
+# Magic gives each finger its own transistor, which doubled the time of a
+# modulator run, so papsd2 simulates the leaves with their fingers merged
+build/merged/ota1.spice: build/layout/int1.gds $(LEAVES:%=build/netlist/%.spice) tools/merge_fingers.py
+	rm -rf build/extracted build/merged
+	signoff extract layout/leaves.toml $(LEAVES)
+	mkdir -p build/merged
+	for cell in $(LEAVES); do \
+	  $(PYTHON) tools/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
 
 # stands in for the int1_rules rows, which signoff can't judge (signoff/pending)
 layout-rules: build/layout/int1.gds
