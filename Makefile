@@ -8,7 +8,7 @@ CELLS := bias ota1 ota2 cmfb int1_sw int2_sw comp clkgen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: netlists layout layout-rules plots sim test unit signoff pending crossings clean
+.PHONY: netlists layout merged layout-rules plots sim test unit signoff pending crossings clean
 
 netlists: $(NETLISTS) build/netlist/int1_cell.spice
 
@@ -29,7 +29,9 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 LEAVES := ota1 cmfb int1_sw
 
-layout: build/layout/int1.gds build/merged/ota1.spice
+layout: build/layout/int1.gds
+
+merged: build/merged/ota1.spice
 
 
 # magic reads a cell from disk before drawing it anew, so the folder starts empty
@@ -47,7 +49,7 @@ build/merged/ota1.spice: build/layout/int1.gds $(LEAVES:%=build/netlist/%.spice)
 	signoff extract layout/leaves.toml $(LEAVES)
 	mkdir -p build/merged
 	for cell in $(LEAVES); do \
-	  $(PYTHON) tools/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	  $(PYTHON) tools/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || { rm -rf build/merged; exit 1; }; \
 	done
 
 # stands in for the int1_rules rows, which signoff can't judge (signoff/pending)
@@ -59,20 +61,20 @@ plots: doc/plots/int1_layout.png
 doc/plots/int1_layout.png: build/layout/int1.gds tools/plot_layout.py
 	$(PYTHON) tools/plot_layout.py $< $@ --top int1
 
-sim: netlists layout
+sim: netlists layout merged
 	signoff sim signoff/papsd2.toml mod --corner typ
 
 # each block's shortest bench at the crossings of the supply, temperature and passive ranges
 CROSSINGS := slow_cold,fast_hot_low,slow_bcs_cold,slow_bcs_hot,fast_wcs_hot,fast_wcs_cold
 CROSSING_BENCHES := bias ota1_ac ota2_loop cmfb switch int2_sign comp clkgen int1_settle
 
-crossings: netlists layout
+crossings: netlists layout merged
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings -j 2
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists layout merged
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
@@ -81,7 +83,7 @@ signoff: netlists layout
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: netlists layout unit layout-rules signoff pending
+test: netlists layout merged unit layout-rules signoff pending
 
 clean:
 	rm -rf build
