@@ -71,6 +71,16 @@ def test_shorted_dummy_is_dropped_and_gate_tied_one_is_kept():
     assert counts['dropped'] == 1
 
 
+def test_shorted_capacitor_is_dropped():
+    text = HEAD + ('X1 VSS VSS cap_cmim l=25.77u w=25.77u\n'
+                   'X2 A VSS cap_cmim l=25.77u w=25.77u\n'
+                   'X3 A G B VSS sg13_lv_nmos w=4u l=2u\n') + TAIL
+    merged, counts = mf.merge(text)
+    assert 'X1 ' not in merged
+    assert 'X2 A VSS cap_cmim' in merged
+    assert counts['dropped'] == 1
+
+
 def test_multi_finger_input_adds_its_fingers():
     text = HEAD + ('X1 A G B VSS sg13_lv_nmos w=20u l=1u ng=2\n'
                    'X2 B G A VSS sg13_lv_nmos w=10u l=1u\n') + TAIL

@@ -5,8 +5,9 @@ Magic gives every drawn finger its own transistor, and ngspice then evaluates
 the PSP model once per finger. Fingers that share gate, bulk, model, length and
 finger width, and whose source and drain land on the same pair of nets, become
 one device with the summed width, the finger count as ng and the summed
-junction areas and perimeters. A device with drain, gate and source on one net
-carries no current and is dropped. Every other line is copied unchanged.
+junction areas and perimeters. A transistor with drain, gate and source on one
+net, or a capacitor with both plates on one net, is a shorted dummy and is
+dropped. Every other line is copied unchanged.
 """
 import argparse
 import re
@@ -116,6 +117,9 @@ def merge(text):
             continue
         if head.startswith('x') and len(words) >= 6 and re.match(r'^sg13_', words[5]) and words[5].endswith('mos'):
             raise NetlistError('line %d: unknown transistor model %s' % (number, words[5]))
+        if head.startswith('x') and len(words) >= 4 and words[3] == 'cap_cmim' and words[1] == words[2]:
+            counts['dropped'] += 1
+            continue
         output.append(line)
     if inside:
         raise NetlistError('no .ends for the last .subckt')
@@ -169,7 +173,7 @@ def main(argv=None):
     with open(args.output, 'w') as handle:
         handle.write('* written by tools/merge_fingers.py from %s\n' % args.netlist)
         handle.write(merged)
-    print('%s: %d transistors, %d after merging, %d dropped' %
+    print('%s: %d transistors, %d after merging, %d shorted dummies dropped' %
           (args.output, counts['devices'], counts['merged'], counts['dropped']))
     return 0
 
