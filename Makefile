@@ -74,11 +74,18 @@ crossings: netlists layout merged
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, each into its own log, so that int1's
+# runs fill the cores while papsd2 works through its long benches
 signoff: netlists layout merged
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/logs; rm -f build/logs/signoff-*.log; pids=""; \
+	for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for log in build/logs/signoff-*.log; do cat $$log; done; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

@@ -493,9 +493,7 @@ run ``make test`` of 2026-12-24, with the four corners running side by side). Th
 extraction gives every finger its own PSP instance (164 working fingers and their dummies
 in ota1 against 15 devices in its schematic), and the device evaluations set the time.
 The loop benches also run 20 clocks instead of 10. The whole .ci/run took about 90
-minutes against its 45. Merging the parallel fingers of each device into one instance of
-the summed width, in a netlist of the project's own that signoff accepts as the cell's
-extraction, is the next step; it is not done, and cpu_mod stays in signoff/pending.
+minutes against its 45. The fingers were then merged (merged fingers, below).
 
 Planted faults on drawn cells
 -----------------------------
@@ -505,9 +503,47 @@ schematics, which the benches no longer simulate once the leaf is drawn. fault_v
 left ota1_ac without its device table, because the table was written only at an accepted
 operating point, so the saturation script stopped the run instead of the row failing.
 Fix: ota1_ac, ota1_loop and ota2_loop write the table at every operating point.
-xout_pmos_gate and jout_pmos_gate make their slip in layout/int1.tcl (build ``make
-netlists layout``); xout_ron then reads 144.8 kOhm at slow_cold. Under a layout fault only
-the nets labelled in a cell's top level keep their names, and int1_leak probes int1_sw's
-plate nets, which are not labelled, so jout_pmos_gate stops on missing vectors. A layout
-form of fault_half_tail (the tail row at 4 um fingers) broke the TAIL net instead of
-halving the current. Both stay listed misses in signoff/pending.
+A fault drawn in the layout alone no longer reaches a bench either: papsd2 simulates the
+leaves from the merged netlists (next note), and signoff refuses a netlist that does not
+match the cell's schematic, as it should. xout_pmos_gate, jout_pmos_gate and
+fault_half_tail therefore make their slip in the leaf schematic and in layout/int1.tcl
+alike (build ``make netlists layout merged``), the way a slip drawn from a wrong schematic
+passes LVS. On patched copies (``signoff sim signoff/papsd2.toml BENCH --corner ...``):
+xout_ron 144.8 kOhm at slow_cold, int1_plate_min 0.011 V at fast_hot and int1_settle
+967.4 ns at slow_hot, each against its row. Because int1_sw draws each switch row and its
+mirror from one list, the two gate faults put both halves on the wrong phase.
+
+Merged fingers in the simulated leaves
+--------------------------------------
+Magic's netlist of a drawn leaf has one transistor a finger, and a shorted dummy a
+finger too. ``make merged`` extracts ota1, cmfb and int1_sw (``signoff extract
+layout/leaves.toml``, which matches each against its schematic first) and
+tools/merge_fingers.py joins the fingers that share gate, bulk, model, length, finger
+width and the pair of source and drain nets into one device with the summed width, ng
+fingers and the summed junction areas. It drops transistors with drain, gate and source on
+one net and capacitor units with both plates on one net. Every wiring capacitor is
+kept. signoff/papsd2.toml names the results as the leaves' extraction, and signoff
+matches each against the schematic before a bench runs. ota1 goes from 188 transistors
+to 15, int1_sw from 52 to 30 (and 34 dummy capacitor units), cmfb stays at 12.
+
+Against Magic's own netlist (``signoff sim`` of 2026-12-25, extracted leaves): ota1_ac at
+typ reads the same gain (66.90 dB) and gbw_mhz 7.676 against 7.661; mod at typ gives the
+same 166 ones and 220.6 uW. int1_settle moves from 698.3 to 671.7 ns at typ, from 749.3
+to 741.5 ns at slow_hot and from 594.3 to 591.7 ns at slow_cold. The typ shift comes from
+dropping ota1's shorted dummies alone (Magic's netlist without them gives 672.3 ns, the
+merged one with them 698.3 ns), and those devices carry no current and see no voltage.
+The figure therefore moves by about 4% with a change of the integration steps, which
+fits the slow tail near the 0.1% band described under the lane order of int1_sw.
+
+One mod run at typ then took about 28 CPU minutes (33.6 minutes of wall time with
+the machine loaded beyond its 8 cores by a CI run), against the 10 of the plan's budget.
+In the sign-off run of 2026-12-25 the four mod runs took 29 to 31 minutes each, and the
+whole .ci/run 3284 s, of which int1's configuration took 4 minutes and papsd2's faults
+4 minutes. papsd2 takes its benches in the order of the specification's rows, so mod
+starts only after the 80 samples of int1_offset, 16 minutes into that run. ``make
+signoff`` now starts both configurations at once, each into its own log in build/logs,
+so that int1's runs share the cores with papsd2's first benches instead of delaying
+them.
+The leaves are now near their schematic cost, and what remains is the modulator's own
+(21 to 24 CPU minutes on the schematic), so cpu_mod stays in signoff/pending.
+

@@ -5,9 +5,9 @@ Each finding of the design reviews has a line below with its failing case, its f
 test or run that covers it. R1 to R11 come from the review of the plan, S1 and S2 from its
 second review, and D1 to D8 from the review of the first step (the whole circuit at typ).
 Unless a line names another run, figures come from the sign-off run ``make test`` of
-2026-12-24 on the design as it stands (the run that the README's results table names), in
-which ota1, cmfb and int1_sw are simulated extracted (capacitance only) and the other
-blocks from their schematics. int1's own figures come from signoff/int1.toml, on the
+2026-12-25 on the design as it stands (the run that the README's results table names), in
+which ota1, cmfb and int1_sw are simulated extracted (capacitance only, each device's
+fingers merged into one instance) and the other blocks from their schematics. int1's own figures come from signoff/int1.toml, on the
 whole drawn int1 extracted.
 
 .. list-table::
@@ -23,7 +23,7 @@ whole drawn int1 extracted.
      - At 1.08 V and -40 C a transmission gate at VDD/2 is nearly off, so the CS path reaches tens of kOhm and int1 neither settles nor converts.
      - serious
      - S-side plates sit at VCMI with short NMOS switches. Plates at VCM, VIN and OUT use transmission gates of long-L devices, sized for the 2.5 kOhm CS-path and 5 kOhm X-OUT budgets.
-     - switch bench, rows cs_path_ron, xout_ron and jout_ron at every corner: 1.62, 1.14 and 0.64 kOhm at slow_cold, met. int1_settle at slow_cold 594.3 ns, met.
+     - switch bench, rows cs_path_ron, xout_ron and jout_ron at every corner: 1.62, 1.14 and 0.64 kOhm at slow_cold, met. int1_settle at slow_cold 591.7 ns, met.
    * - R2
      - OTA1's input sits at VCM, not VCMI, because X follows OUT in P1. A PMOS pair would starve its tail.
      - serious
@@ -43,12 +43,12 @@ whole drawn int1 extracted.
      - Floating SC nodes give the AC and .noise benches a railed operating point.
      - serious
      - Operating point from a clocked transient (20 clocks in the loop benches), floating nodes held through 1 TOhm, and nothing printed unless the output common mode is within 20 mV of VCM. Saturation is judged by its own rows.
-     - ota1_ac, ota1_loop, ota2_loop, cm_loop and noise carry the check. Planted fault fault_vbcm_open (OTA1's CMFB reference on a misspelt net): ota1_ac prints nothing and ota1_gain fails (checked at typ on a patched copy).
+     - ota1_ac, ota1_loop, ota2_loop, cm_loop and noise carry the check. Planted fault fault_vbcm_open (OTA1's CMFB reference on a misspelt net): ota1_ac prints nothing and ota1_gain fails (ota1_gain unprinted at all four corners in the sign-off run).
    * - R6
      - int1_settle judged against the wrong final value or the wrong step could pass a slow OTA or fail a good one.
      - serious
      - 0 to 0.6 V differential step, final value after a P2 held for 10 us, last entry into 0.1% timed from P2 rising.
-     - int1_settle on the drawn int1: 596.7 ns slow_cold, 754.5 ns slow_hot, met. Planted fault fault_half_tail (OTA1's tail with half its fingers) caught 1083.0 ns at slow_hot on the schematic, but its patch edits xschem/ota1.sch, which the benches no longer simulate now that ota1 is drawn: a listed miss in signoff/pending until its layout form is made.
+     - int1_settle on the drawn int1: 596.7 ns slow_cold, 754.5 ns slow_hot, met. Planted fault fault_half_tail (OTA1's tail at 4 um fingers, in the schematic and the drawing alike) fails int1_settle: 967.4 ns at slow_hot and 1440.2 ns at slow_cold.
    * - R7
      - A comparator timed for the gap before P2 gives a different loop, and the DC density cannot tell.
      - serious
@@ -98,22 +98,22 @@ whole drawn int1 extracted.
      - OTA1's tail (22 units) exceeded each top source (18), so a fold node starved in the transfer step.
      - serious
      - Top sources carry the whole tail with margin (fold current raised from 7 to 13 units), with one-transistor boosters on the NMOS cascodes to keep the gain.
-     - int1_settle 749.3 ns at slow_hot with int1_sw, ota1 and cmfb extracted (1033.6 ns before the fix), margin_ns 174.8 ns, met.
+     - int1_settle 741.5 ns at slow_hot with int1_sw, ota1 and cmfb extracted (1033.6 ns before the fix), margin_ns 182.7 ns, met.
    * - D4
      - In P1 the summing-side plate of CINT sat at VCMI - w1/2, near 0 V at the w1 peak, where its switches leak at fast_hot.
      - serious
      - Both CINT plates float in P1 behind a P2 transmission gate to OUT, with a 1 pF unit on the summing-side plate to hold the pair against the switch's charge.
-     - int1_leak holds w1 at its peak: rows int1_plate_min and int1_plate_headroom (at least 0.1 V) and int1_cint_loss (at most 0.1 mV a clock). 0.163 V, 0.128 V and 0.076 mV worst, met (before the fix -0.012 V and 13.3 mV at fast_hot). Planted fault jout_pmos_gate (the J-OUT gate's PMOS on P2, now in layout/int1.tcl) must fail int1_plate_min; under a layout fault int1_leak can't probe int1_sw's unlabelled plate nets, so it stands as a listed miss in signoff/pending. Planted fault xout_pmos_gate, the same slip in the X-OUT gate, fails xout_ron (144.8 kOhm at slow_cold on a patched copy).
+     - int1_leak holds w1 at its peak: rows int1_plate_min and int1_plate_headroom (at least 0.1 V) and int1_cint_loss (at most 0.1 mV a clock). 0.162 V, 0.127 V and 0.072 mV worst, met (before the fix -0.012 V and 13.3 mV at fast_hot). Planted fault jout_pmos_gate (each J-OUT gate's PMOS on P2, in the schematic and the drawing alike) fails int1_plate_min (0.011 V at fast_hot on a patched copy; no plate reading at slow_cold in the sign-off run). Planted fault xout_pmos_gate, the same slip in the X-OUT gates, fails xout_ron (144.8 kOhm at slow_cold).
    * - D5
      - The bias start-up bench could not fail: the 0.5 V dip did not stop the core, leakage started the bare core, and the reference copy had the same start-up.
      - serious
      - Dip to 0 V for more than 50 us, release from a clamped zero-current state, a forced copy with its start-up held off, and the start-up device's settled share of the core current.
-     - bias: start_us 0.51 us worst, startup_share 0.0005% worst, met. Planted fault fault_startup_off fails bias_start at slow_cold (release case 1072.7 us). At the other three corners leakage still starts the bare core within 5 us, so the fault is caught at one corner only.
+     - bias: start_us 0.51 us worst, startup_share 0.0005% worst, met. Planted fault fault_startup_off fails bias_start at slow_cold (release case 1036.8 us). At the other three corners leakage still starts the bare core within 5 us, so the fault is caught at one corner only.
    * - D6
      - The clock generator's slow edges set most of the CPU time, and forced 1 ns breakpoints.
      - serious
      - Delays driven from existing nodes, LAT from a tap of the non-overlap delay, 106 transistors cut to 80. The breakpoints stay, in one include file.
-     - CPU times in the design notes. mod takes 21 to 24 CPU minutes a run against 10: not met, listed in signoff/pending.
+     - CPU times in the design notes. mod takes 21 to 24 CPU minutes a run on the schematic and about 28 with the drawn leaves merged, against 10: not met, listed in signoff/pending. The whole .ci/run took 3284 s against 45 minutes, with other simulations on the machine during its first half.
    * - D7
      - Each CMFB closes a continuous-time loop through its capacitors, and no bench showed its margin.
      - serious

@@ -31,14 +31,18 @@ input x is 0.5 + x / 0.4 V.
 ## Results
 
 ota1, cmfb and int1_sw are drawn (layout/int1.tcl) and every modulator bench simulates
-them extracted (capacitance only); the other blocks are simulated from their schematics.
-Figures are from the sign-off run `make test` (.ci/run on a clean clone) of 2026-12-24, at
-the four corners of the specification, int1_offset over its 40 seeds. That run's spec rows
-are the ones below; its faults check failed and was mended after it (design notes). The schematic
-column gives the same row from `signoff sim signoff/papsd2.toml BENCH --corner
-typ,slow_cold,slow_hot,fast_hot` of the same day with the same bias (6 seeds for
-int1_offset), at the corner where the row is worst. A dash means the corner is not judged
-for that row.
+them extracted (capacitance only, with each device's fingers merged into one instance by
+`make merged`); the other blocks are simulated from their schematics. signoff labels these
+rows "met on the schematic" because papsd2 is a configuration of kind models, but the three
+leaves in it are the extracted ones. Figures are from the sign-off run `make test` (.ci/run
+on a clean clone of e8e6867, empty HOME) of 2026-12-25, at the four corners of the
+specification, int1_offset over its 40 seeds. That run ended SIGNOFF OPEN on both
+configurations, with every planted fault caught, and took 3284 s on 8 cores (other
+simulations shared the machine during its first half); its four mod runs took 29 to 31
+minutes each. The schematic column gives the same row
+from `signoff sim signoff/papsd2.toml BENCH --corner typ,slow_cold,slow_hot,fast_hot` of
+2026-12-24 with the same bias (6 seeds for int1_offset), at the corner where the row is
+worst. A dash means the corner is not judged for that row.
 
 | row | limit | typ | slow_cold | slow_hot | fast_hot | schematic, worst | state |
 |---|---|---|---|---|---|---|---|
@@ -48,8 +52,8 @@ for that row.
 | ota1_gain (dB) | >= 60 | 66.9 | 69.2 | 63.5 | 64.9 | 63.5 | met |
 | ota1_pm, worst of P2 transfer and P1 unity gain (deg) | >= 60 | 92.0 | 93.7 | 93.6 | 91.8 | 92.0 | met |
 | ota2_pm, worst of P1 transfer and P2 hold (deg) | >= 60 | 93.9 | 93.6 | 92.5 | 93.9 | 92.5 | met |
-| int1_settle (ns) | <= 954 | (698.3) | 594.3 | 749.3 | (658.8) | 700.0 | met |
-| int1_offset, mean -+ 3 sigma (mV) | +-2 | - | -0.28 to -0.15 | 0.11 to 0.47 | - | 0.47 to 0.65 (slow_hot, 6 seeds) | met |
+| int1_settle (ns) | <= 954 | (671.7) | 591.7 | 741.5 | (636.3) | 700.0 | met |
+| int1_offset, mean -+ 3 sigma (mV) | +-2 | - | -0.32 to -0.11 | 0.06 to 0.44 | - | 0.47 to 0.65 (slow_hot, 6 seeds) | met |
 | cm_settle (mV) | <= 20 | 1.0 | 0.2 | 0.5 | 2.4 | not run with this bias | met |
 | bias_start (us) | <= 50 | 0.28 | 0.51 | 0.33 | 0.21 | 0.51 | met |
 | noise, estimate (uVrms, stretch) | <= 15 | 6.9 | 6.2 | 7.7 | 7.6 | 7.7 | met |
@@ -58,10 +62,13 @@ for that row.
 Figures in brackets are printed at corners that the row does not judge. Power at
 fast_hot is the IP's own current at 1.32 V and 85 C on the fast process.
 
-Extraction moves int1_settle by +32 to +49 ns (698.3 against 666.5 ns at typ, 594.3
-against 561.5 at slow_cold, 749.3 against 700.0 at slow_hot, 658.8 against 636.0 at
-fast_hot) and shifts int1_offset's mean by -0.22 mV at slow_cold and about -0.27 mV at slow_hot; the OTA
+Extraction moves int1_settle by +0 to +41 ns (671.7 against 666.5 ns at typ, 591.7
+against 561.5 at slow_cold, 741.5 against 700.0 at slow_hot, 636.3 against 636.0 at
+fast_hot) and shifts int1_offset's mean by about -0.2 mV at slow_cold and -0.3 mV at slow_hot; the OTA
 gains, phase margins and saturation margins move by under 0.1 dB, 0.5 deg and 1 mV.
+int1_settle moves by up to 4% with changes that carry no current, such as dropping
+ota1's shorted dummies (698.3 against 671.7 ns at typ, design notes), so differences of
+that size between these runs are not the circuit's.
 
 The drawn int1 (signoff/int1.toml, the same run): 724.6 x 483.3 um, DRC clean, LVS match,
 int1_settle on the whole extracted cell with its routing 596.7 ns at slow_cold and 754.5
@@ -80,12 +87,12 @@ Project rows (same run, extracted leaves):
 | latch_after_p1 / latch_before_p1 (ns) | >= 0 | 6.0 / 18.8 | fast_hot |
 | comp_decide (ns) | <= 500 | 2.29 | slow_cold |
 | comp_offset / comp_hysteresis (mV) | +-30 / +-5 | 1 / -1.6 | fast_hot |
-| int1_settle_margin (ns) | >= 0 | 174.8 | slow_hot |
+| int1_settle_margin (ns) | >= 0 | 182.7 | slow_hot |
 | int2_dac_step (V) | -0.2625 to -0.2375 | -0.2485 | slow_hot |
 | int2_input_gain | 0.475 to 0.525 | 0.4979 | slow_hot |
 | cs_path_ron / xout_ron / jout_ron (kOhm) | <= 2.5 / 5 / 0.8 | 1.62 / 1.14 / 0.64 | slow_cold |
-| int1_plate_min / int1_plate_headroom (V) | >= 0.1 | 0.163 / 0.128 | slow_cold / slow_hot |
-| int1_cint_loss (mV a clock) | +-0.1 | 0.076 | slow_cold |
+| int1_plate_min / int1_plate_headroom (V) | >= 0.1 | 0.162 / 0.127 | slow_cold / slow_hot |
+| int1_cint_loss (mV a clock) | +-0.1 | 0.072 | slow_cold |
 | ota1_ac / ota1_loop / ota2_loop saturation (mV) | >= 50 | 79.8 / 79.5 / 79.3 | slow_hot |
 | cm_pm (deg) | >= 60 | 68.4 | slow_cold |
 | startup_share (%) | <= 1 | 0.0005 | fast_hot |
@@ -103,6 +110,7 @@ full 0.6 V swing. It stands in signoff/pending with the open items.
 | `make sim` | netlists every leaf schematic and simulates the whole modulator at the typical corner (`signoff sim signoff/papsd2.toml mod --corner typ`) |
 | `make test` | the project's test: netlists, unit tests of the project's measurement scripts, `signoff run` on each configuration in signoff/, then the open list signoff/pending |
 | `make layout` | draws int1 and its leaves with Magic (layout/int1.tcl) into build/layout |
+| `make merged` | extracts ota1, cmfb and int1_sw and merges each device's fingers (tools/merge_fingers.py) into build/merged, the netlists that papsd2's benches simulate |
 | `make layout-rules` | the kit's LU.b and wide-metal spacing rules on int1's GDS (tools/layout_rules.py) |
 | `make plots` | renders doc/plots/int1_layout.png from int1's GDS (tools/plot_layout.py) |
 | `make crossings` | each block's shortest bench at the crossings of supply, temperature and passive corners (sweeps/crossings.toml), outside CI |
@@ -119,8 +127,8 @@ failed is on the open list in signoff/pending, which `make test` prints.
 | xschem/ | leaf cells (bias, ota1, ota2, cmfb, int1_sw, int2_sw, comp, clkgen), each edited directly |
 | netlist/ | hand-written SPICE of the levels above: int1, int2, papsd2 |
 | bench/ | ngspice testbenches, one a figure group |
-| layout/ | int1.tcl, the Magic script that draws ota1, cmfb, int1_sw and int1 on the kit's device generators |
-| tools/ | measurement scripts (density counter, saturation margin, layout rule measurement) and the layout plot, with tests in tests/ |
+| layout/ | int1.tcl, the Magic script that draws ota1, cmfb, int1_sw and int1 on the kit's device generators, and leaves.toml, which `make merged` extracts with |
+| tools/ | measurement scripts (density counter, saturation margin, layout rule measurement), the finger merge of the extracted leaves and the layout plot, with tests in tests/ |
 | signoff/ | the sign-off configurations (papsd2, and int1 as one drawn cell), the locked limits and the open list |
 | sweeps/ | configurations for runs outside CI |
 | doc/ | design review table, design notes and the layout plot |
