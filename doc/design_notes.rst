@@ -537,13 +537,15 @@ fits the slow tail near the 0.1% band described under the lane order of int1_sw.
 
 One mod run at typ then took about 28 CPU minutes (33.6 minutes of wall time with
 the machine loaded beyond its 8 cores by a CI run), against the 10 of the plan's budget.
-In the sign-off run of 2026-12-25 the four mod runs took 29 to 31 minutes each, and the
-whole .ci/run 3284 s, of which int1's configuration took 4 minutes and papsd2's faults
-4 minutes. papsd2 takes its benches in the order of the specification's rows, so mod
-starts only after the 80 samples of int1_offset, 16 minutes into that run. ``make
+In the first sign-off run of 2026-12-25 (e8e6867, other simulations on the machine during
+its first half) the four mod runs took 29 to 31 minutes each, and the whole .ci/run 3284
+s, of which int1's configuration took 4 minutes and papsd2's faults 4 minutes. papsd2
+takes its benches in the order of the specification's rows, so mod starts only after the
+80 samples of int1_offset, 16 minutes into that run. ``make
 signoff`` now starts both configurations at once, each into its own log in build/logs,
 so that int1's runs share the cores with papsd2's first benches instead of delaying
-them.
+them. The next sign-off run (936615c, one other simulation on the machine) took 2713 s,
+with mod starting 15 minutes in and taking 26 minutes at each corner.
 The leaves are now near their schematic cost, and what remains is the modulator's own
 (21 to 24 CPU minutes on the schematic), so cpu_mod stays in signoff/pending.
 

@@ -113,7 +113,7 @@ whole drawn int1 extracted.
      - The clock generator's slow edges set most of the CPU time, and forced 1 ns breakpoints.
      - serious
      - Delays driven from existing nodes, LAT from a tap of the non-overlap delay, 106 transistors cut to 80. The breakpoints stay, in one include file.
-     - CPU times in the design notes. mod takes 21 to 24 CPU minutes a run on the schematic and about 28 with the drawn leaves merged, against 10: not met, listed in signoff/pending. The whole .ci/run took 3284 s against 45 minutes, with other simulations on the machine during its first half.
+     - CPU times in the design notes. mod takes 21 to 24 CPU minutes a run on the schematic and about 28 with the drawn leaves merged, against 10: not met, listed in signoff/pending. The whole .ci/run took 2713 s against 45 minutes (45.2 minutes, with one other simulation on the machine).
    * - D7
      - Each CMFB closes a continuous-time loop through its capacitors, and no bench showed its margin.
      - serious

@@ -35,11 +35,10 @@ them extracted (capacitance only, with each device's fingers merged into one ins
 `make merged`); the other blocks are simulated from their schematics. signoff labels these
 rows "met on the schematic" because papsd2 is a configuration of kind models, but the three
 leaves in it are the extracted ones. Figures are from the sign-off run `make test` (.ci/run
-on a clean clone of e8e6867, empty HOME) of 2026-12-25, at the four corners of the
+on a clean clone of 936615c, empty HOME) of 2026-12-25, at the four corners of the
 specification, int1_offset over its 40 seeds. That run ended SIGNOFF OPEN on both
-configurations, with every planted fault caught, and took 3284 s on 8 cores (other
-simulations shared the machine during its first half); its four mod runs took 29 to 31
-minutes each. The schematic column gives the same row
+configurations, with every planted fault caught, and took 2713 s on 8 cores (one other
+simulation shared the machine); its four mod runs took 26 minutes each. The schematic column gives the same row
 from `signoff sim signoff/papsd2.toml BENCH --corner typ,slow_cold,slow_hot,fast_hot` of
 2026-12-24 with the same bias (6 seeds for int1_offset), at the corner where the row is
 worst. A dash means the corner is not judged for that row.
@@ -53,7 +52,7 @@ worst. A dash means the corner is not judged for that row.
 | ota1_pm, worst of P2 transfer and P1 unity gain (deg) | >= 60 | 92.0 | 93.7 | 93.6 | 91.8 | 92.0 | met |
 | ota2_pm, worst of P1 transfer and P2 hold (deg) | >= 60 | 93.9 | 93.6 | 92.5 | 93.9 | 92.5 | met |
 | int1_settle (ns) | <= 954 | (671.7) | 591.7 | 741.5 | (636.3) | 700.0 | met |
-| int1_offset, mean -+ 3 sigma (mV) | +-2 | - | -0.32 to -0.11 | 0.06 to 0.44 | - | 0.47 to 0.65 (slow_hot, 6 seeds) | met |
+| int1_offset, mean -+ 3 sigma (mV) | +-2 | - | -0.31 to -0.10 | 0.11 to 0.43 | - | 0.47 to 0.65 (slow_hot, 6 seeds) | met |
 | cm_settle (mV) | <= 20 | 1.0 | 0.2 | 0.5 | 2.4 | not run with this bias | met |
 | bias_start (us) | <= 50 | 0.28 | 0.51 | 0.33 | 0.21 | 0.51 | met |
 | noise, estimate (uVrms, stretch) | <= 15 | 6.9 | 6.2 | 7.7 | 7.6 | 7.7 | met |
