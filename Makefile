@@ -8,7 +8,7 @@ CELLS := bias ota1 ota2 cmfb int1_sw int2_sw comp clkgen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: netlists layout merged layout-rules plots sim test unit signoff pending crossings clean
+.PHONY: netlists layout merged layout-rules plots sim model test unit signoff pending crossings clean
 
 netlists: $(NETLISTS) build/netlist/int1_cell.spice
 
@@ -70,6 +70,10 @@ CROSSING_BENCHES := bias ota1_ac ota2_loop cmfb switch int2_sign comp clkgen int
 
 crossings: netlists layout merged
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings -j 2
+
+# the real-number model at typ, 2^18 clocks of a 125 mV 50 Hz sine
+model:
+	$(PYTHON) tools/run_model.py --params tests/cases/model_typ.params --spectrum
 
 unit:
 	$(PYTHON) -m pytest -q tests
