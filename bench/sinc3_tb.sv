@@ -132,8 +132,9 @@ module sinc3_tb;
         longint reference;
         longint code;
 
-        // $isunknown misread known outputs here once this process had called a
-        // task (Icarus 13), so X and Z are found by reduction instead
+        // X and Z are found by reduction, because Icarus 13 made $isunknown true
+        // for known outputs here once this process had called a task with a
+        // string argument
         if (reset_applied && (^{dout, dout_valid}) === 1'bx)
             unknown_outputs++;
 
