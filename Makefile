@@ -8,7 +8,7 @@ CELLS := bias ota1 ota2 cmfb int1_sw int2_sw comp clkgen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: netlists layout merged layout-rules plots sim test unit signoff pending crossings clean
+.PHONY: netlists layout merged layout-rules plots sim flow test unit signoff pending crossings clean
 
 netlists: $(NETLISTS) build/netlist/int1_cell.spice
 
@@ -63,6 +63,10 @@ doc/plots/int1_layout.png: build/layout/int1.gds tools/plot_layout.py
 
 sim: netlists layout merged
 	signoff sim signoff/papsd2.toml mod --corner typ
+
+# sinc3 through the kit's stock openroad flow, in build/flow
+flow:
+	flow/run.sh
 
 # each block's shortest bench at the crossings of the supply, temperature and passive ranges
 CROSSINGS := slow_cold,fast_hot_low,slow_bcs_cold,slow_bcs_hot,fast_wcs_hot,fast_wcs_cold
