@@ -16,7 +16,8 @@ export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.6
 
 # the platform's Metal1 to Metal5 tracks swap the cells' 0.48 and 0.42 um
-# pitches, which slows detailed routing about threefold
+# pitches. With them and its layer adjustment of 0.05, routing took 11 CPU
+# minutes against 3.
 export MAKE_TRACKS = $(FLOW_DIR)tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
 
