@@ -1,0 +1,326 @@
+PAPSD2 second-order sigma-delta modulator
+=========================================
+
+PAPSD2 converts one differential analog input into a single-bit stream at 524288 Hz for
+the current or voltage channel of an electricity-meter SoC. It is a second-order
+switched-capacitor Boser-Wooley loop with two delayed integrators, a regenerative latch
+comparator and a one-bit DAC, in IHP SG13G2 with sg13_lv devices only. The first
+integrator uses correlated double sampling (CDS): OTA1's offset and flicker noise are
+stored on CCDS while the input is sampled, and subtracted while the charge is
+transferred. Its summing-node switches open a few nanoseconds before the others, so the
+charge they inject does not depend on the signal. The sinc3 decimator by 128 turns the
+bit stream into 22-bit words at 4096 Hz.
+
+The loop realises, with y = +1 when DOUT is 1 and vref = VREFP - VREFN,
+
+.. code-block:: text
+
+    w1[n+1] = w1[n] + ai1 x[n] - af1 vref y[n]      ai1 = 1.0, af1 = 0.2
+    w2[n+1] = w2[n] + ai2 w1[n] - af2 vref y[n]     ai2 = 0.5, af2 = 0.25
+    y[n]    = sign(w2[n])
+
+With vref = 1.0 V, full scale is 0.2 V differential peak, the ones-density at a DC input
+x is 0.5 + x / 0.4 V, and the 125 mV test tone sits at -4 dBFS.
+
+Pins
+----
+
+Modulator (netlist/papsd2.spice):
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - VINP, VINN
+     - input
+     - differential analog input, common mode at VCM; sampled on CS (10 pF a side) in P1
+   * - VREFP, VREFN
+     - input
+     - DAC references, VCM + 0.5 V and VCM - 0.5 V, from a low-impedance source
+   * - VCM
+     - input
+     - common-mode reference, VDD / 2, for the input and both OTA outputs
+   * - CLK
+     - input
+     - 524288 Hz clock, rail to rail, about 50% duty cycle
+   * - RST
+     - input
+     - synchronous reset, high: shorts both integrating capacitors and holds the comparator
+   * - DOUT
+     - output
+     - bit stream, 1 for y = +1, valid from LAT to the next LAT
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+
+Decimator (rtl/sinc3.sv):
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - clk
+     - input
+     - the modulator's clock
+   * - rst_n
+     - input
+     - asynchronous reset, low
+   * - din
+     - input
+     - DOUT
+   * - dout[21:0]
+     - output
+     - unsigned count: 0 at all zeros, 2^20 at density 0.5, 2^21 at all ones
+   * - dout_valid
+     - output
+     - high for one clock every 128 clocks, when dout is new
+
+The decimator's passband droop (third-order sinc, -0.0064 dB at 50 Hz and -11.8 dB at the
+2048 Hz band edge) is corrected downstream.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - range
+   * - supply VDD
+     - 1.08 to 1.32 V (1.2 V typical)
+   * - temperature
+     - -40 to 85 C
+   * - clock
+     - 524288 Hz (OSR 128, band 2048 Hz)
+   * - VREFP - VREFN
+     - 1.0 V
+   * - input
+     - up to 0.2 V differential peak, common mode VCM
+
+The sign-off corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot
+(ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C). The crossings of supply, temperature
+and passive corners that the design notes record are met except one: ff at 85 C and
+1.08 V with low-resistance passives, where int1 settles in 3036 ns because OTA1's PMOS
+devices run out of headroom at the full swing.
+
+Phase timing
+------------
+
+clkgen derives every phase from CLK. In P1 the input is sampled on CS, CREF takes VREFP
+or VREFN by D, OTA1 stands in unity gain so that CCDS stores its offset, and int2
+transfers. In P2 int1 transfers its charge into CINT and int2 samples w1. P1E and P2E
+open the summing-node switches before P1 and P2 fall (the published design's c1A and
+c2A). LAT strobes the comparator after P1 falls, when w2 is complete, and the SR latch
+holds D until the next LAT, so both DACs read D only in P1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - interval
+     - limit
+     - worst (corner)
+   * - non-overlap gap between P1 and P2 families
+     - at least 10 ns
+     - 12.5 ns (fast_hot)
+   * - P1E, P2E open before P1, P2
+     - 5 to 10 ns
+     - 6.07 ns (fast_hot) to 8.90 ns (slow_hot)
+   * - LAT rises after P1 falls
+     - at least 0 ns
+     - 6.0 ns (fast_hot)
+   * - LAT falls before the next P1
+     - at least 0 ns
+     - 18.8 ns (fast_hot)
+   * - comparator decides 1 mV
+     - at most 500 ns
+     - 2.29 ns (slow_cold)
+
+Performance
+-----------
+
+Figures are from the sign-off run ``make test`` (.ci/run on a clean clone) of
+2026-12-25. ota1, cmfb and int1_sw are simulated extracted from their layout (capacitance
+only, each device's fingers merged into one instance), every other block from its
+schematic. int1_settle is also judged on the whole drawn int1 in its own configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - typ
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - source
+   * - OTA1 DC gain (dB)
+     - at least 60
+     - 66.9
+     - 69.2
+     - 63.5
+     - 64.9
+     - extracted
+   * - OTA1 phase margin, worst configuration (deg)
+     - at least 60
+     - 92.1
+     - 93.9
+     - 93.7
+     - 91.9
+     - extracted
+   * - OTA2 phase margin, worst configuration (deg)
+     - at least 60
+     - 93.9
+     - 93.6
+     - 92.5
+     - 93.9
+     - OTA2 schematic
+   * - int1 settling, 0.6 V step, to 0.1% (ns)
+     - at most 954
+     - (671.7)
+     - 591.7
+     - 741.5
+     - (636.3)
+     - extracted leaves
+   * - the same, whole drawn int1 (ns)
+     - at most 954
+     - -
+     - 596.7
+     - 754.5
+     - -
+     - extracted
+   * - int1 residual offset after CDS, mean -+ 3 sigma, 40 seeds (mV)
+     - within -+2
+     - -
+     - -0.32 to -0.11
+     - 0.06 to 0.44
+     - -
+     - extracted leaves
+   * - ones-density error at 60 mV DC, 256 clocks
+     - at most 0.02
+     - 0.0016
+     - 0.0055
+     - 0.0055
+     - 0.0016
+     - extracted leaves
+   * - power (uW)
+     - at most 250 at typ
+     - 220.6
+     - (116.5)
+     - (190.1)
+     - (368.8)
+     - extracted leaves
+   * - in-band noise, estimate from .noise plus kT/C (uVrms)
+     - at most 15 (stretch)
+     - 6.9
+     - 6.2
+     - 7.7
+     - 7.6
+     - extracted leaves
+   * - output common mode from VCM after start-up (mV)
+     - at most 20
+     - 1.0
+     - 0.2
+     - 0.5
+     - 2.4
+     - extracted leaves
+   * - SNDR, 50 Hz, 125 mV (dB)
+     - at least 70
+     - open
+     - open
+     - open
+     - open
+     - model
+   * - ones-density, model against transistors
+     - at most 0.02
+     - open
+     - open
+     - open
+     - open
+     - model and transistors
+
+Figures in brackets are at corners that the row does not judge. The SNDR and agreement
+rows are open: the model's benches are not yet part of the sign-off run.
+
+Power and start-up
+------------------
+
+The IP draws 182.9 uA from VDD at 1.2 V and 27 C while converting, and 220.6 uW with the
+currents of VREFP, VREFN and VCM (under 1 uA each). The self-biased
+reference starts within 0.51 us (slow_cold) of the supply reaching its level after 10 us,
+1 ms and 10 ms ramps, a dip to 0 V and a release from its zero-current state, and its
+start-up device then carries under 0.001% of the core current. Every bench holds RST
+for 4 clocks after the supply is up before it counts.
+
+Layout
+------
+
+int1 (OTA1, its CMFB, and the CDS switch and capacitor network) is drawn by
+layout/int1.tcl on the kit's device generators: 724.6 x 483.3 um (0.350 mm2), DRC clean
+and LVS-matched in the sign-off run. Its capacitors are unit cap_cmim arrays,
+common-centroid between the two halves, ringed by dummy units. OTA1's input pair and
+cascodes are common-centroid with dummies, and the switches sit beside their plates.
+The rest of the modulator is not drawn yet.
+
+.. image:: plots/int1_layout.png
+   :width: 60%
+
+The routed sinc3 takes 1475 cells (162 flip-flops) on a 79518 um2 die in the kit's stock
+OpenROAD flow, with 377.4 ns of setup slack and 0.12 ns of hold slack over the slow and
+fast corners with a 5% derate, and no routing or antenna violation (``signoff sim
+signoff/papsd2.toml sinc3_flow`` of 2026-12-25).
+
+Changes from the published design
+---------------------------------
+
+PAPSD2 follows "Second-Order Sigma-Delta Modulator in Standard CMOS Technology" in its
+loop (section 2 and Table I), its CDS first integrator with early-opening switches
+(section 3), its folded-cascode OTAs with CMFB, wide-swing cascode bias and
+regenerative latch (section 5), and its 524288 Hz clock at OSR 128.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - published design
+     - PAPSD2
+     - reason
+   * - process and supply
+     - 3.3 V CMOS
+     - IHP SG13G2, sg13_lv devices, 1.08 to 1.32 V
+     - the SoC's core supply and process
+   * - switches
+     - transmission gates
+     - summing-node plates at VCMI (about 0.3 V) with NMOS, plates at VCM, VIN and OUT with long-L NMOS or transmission gates
+     - at 1.08 V and -40 C a mid-rail transmission gate is nearly off
+   * - CDS details
+     - CCDS 5 pF, CINT's plates switched
+     - CCDS 5 pF; CINT floats in P1 behind a transmission gate to OUT, with a 1 pF unit on its summing-side plate
+     - CINT's summing-side plate otherwise swings near 0 V at the w1 peak, where its switches leak at fast_hot
+   * - capacitors
+     - smallest 5 pF (CREF)
+     - int1 CS = CINT = 10 pF, CREF 2 pF; int2 CINT 4 pF, CS 2 pF, CREF 1 pF
+     - kT/C noise against the 1 V reference, and af1 = 0.2 with a 10 pF CINT
+   * - reference
+     - on-chip bandgap
+     - VREFP, VREFN and VCM from the SoC through a real source impedance
+     - a reference buffer is later work
+   * - comparator timing
+     - not stated
+     - strobed after P1 falls, D held for a whole clock
+     - gives the loop equations exactly and most of a clock to decide
+   * - decimator
+     - off chip
+     - sinc3 by 128, 22-bit, 4096 Hz
+     - delivered with the modulator
+
+Open items
+----------
+
+signoff/pending lists every figure not yet met with its reason. At this issue of the
+datasheet: SNDR and the model-against-transistors rows, the int1 layout-rule rows (a
+tool item; the project's own check finds no violation), one mod run's CPU time, and the
+crossing named under operating conditions.
