@@ -56,7 +56,18 @@ build/merged/ota1.spice: build/layout/int1.gds $(LEAVES:%=build/netlist/%.spice)
 layout-rules: build/layout/int1.gds
 	$(PYTHON) tools/layout_rules.py $< --top int1 --check
 
+# the curves come from the files that a sign-off run leaves (RUN), named in the datasheet;
+# they need matplotlib (requirements-plots.txt), which CI does not install
+RUN ?= build/signoff/papsd2/spec
+PLOT_CORNER ?= slow_hot
+
 plots: doc/plots/int1_layout.png
+	$(PYTHON) tools/plot_curves.py loop $(RUN)/ota1_loop/$(PLOT_CORNER)/loop_p2.txt \
+	  $(RUN)/ota1_loop/$(PLOT_CORNER)/loop_p1.txt --output doc/plots/ota1_loop.png \
+	  --title 'OTA1 loop gain in int1, $(PLOT_CORNER), extracted'
+	$(PYTHON) tools/plot_curves.py settle $(RUN)/int1_settle/$(PLOT_CORNER)/settle.txt \
+	  $(RUN)/int1_settle/$(PLOT_CORNER)/settle_marks.txt --output doc/plots/int1_settle.png \
+	  --title 'int1 transfer of a 0.6 V step, $(PLOT_CORNER), extracted'
 
 doc/plots/int1_layout.png: build/layout/int1.gds tools/plot_layout.py
 	$(PYTHON) tools/plot_layout.py $< $@ --top int1

@@ -89,8 +89,10 @@ meas tran final avg w1 from=$&tlast to=$&tstop > /dev/null
 
 * band of 0.1% around the circuit's own final value, last entry timed from P2 rising
 let error = abs(w1 - final)
+wrdata settle.txt w1
 let band = 1e-3*abs(final)
 meas tran settled when error=$&band cross=last td=$&rise_step > /dev/null
+echo "$&rise_step $&final $&settled" > settle_marks.txt
 
 let okay = 1
 if rise_normal < tp

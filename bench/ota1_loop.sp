@@ -136,6 +136,7 @@ ac dec 40 1k 1g
 let loop = -(v(xdut.xn) - v(xdut.xp)) / (v(xdut.gn) - v(xdut.gp))
 let loopmag = abs(loop)
 let loopphase = cph(loop) * 180 / pi
+wrdata loop_p2.txt loopmag loopphase
 let ugf = 0
 let pm = 0
 let k = 1
@@ -187,6 +188,7 @@ ac dec 40 1k 1g
 let loop = -(v(xdut.xn) - v(xdut.xp)) / (v(xdut.gn) - v(xdut.gp))
 let loopmag = abs(loop)
 let loopphase = cph(loop) * 180 / pi
+wrdata loop_p1.txt loopmag loopphase
 let ugf = 0
 let pm = 0
 let k = 1
