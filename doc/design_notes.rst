@@ -547,3 +547,25 @@ them.
 The leaves are now near their schematic cost, and what remains is the modulator's own
 (21 to 24 CPU minutes on the schematic), so cpu_mod stays in signoff/pending.
 
+
+OTA1 gain at full swing
+-----------------------
+The model loses most of its SNDR to OTA1's gain at 0.6 V differential output (36.8 dB at
+typ, 25.7 dB at slow_hot against 63.5 dB at rest), because w1 reaches 0.59 V at -4 dBFS
+and the lost charge is odd in w1 (HD3). The device tables of ota1_ac at its two swing
+points (a scratch copy of the deck that writes ``show n : vds vsat vgs ids`` there, run
+with ``signoff sim`` at slow_hot and typ on the merged extracted ota1 on 2026-12-25) show
+where the stack runs out. At +-0.3 V per side at slow_hot, OUTN sits near 0.24 V, the
+one-transistor boosters hold the sinks' drains at about 0.24 V, and the NMOS cascode M9
+is left with 8 mV (VDS - VDSAT -0.44 V). OUTP sits near 0.84 V, the top source M4 keeps
+0.19 V (19 mV above its VDSAT) and the PMOS cascode M6 0.05 V (-0.16 V). Already at
++-0.15 V per side M9 and M6 are out of saturation at slow_hot (-55 and -32 mV).
+
+Shortening both cascodes to L = 0.5 um at the same width (schematic ota1 in a scratch
+configuration) moved gain_db_swing_600 from 25.7 to 26.0 dB at slow_hot and cost 2.2 dB
+at rest, because the sinks' drains stay where the boosters put them and the top sources
+keep their own VDSAT of about 0.17 V. The output branches need about half of that
+VDSAT on each of the four devices (lower current density), and the NMOS cascodes a gate
+drive that lets the sinks' drains sit near 0.12 V, which the one-transistor booster,
+whose threshold sets that node, cannot give. That is a redesign of OTA1 and its drawing,
+not made yet; the sndr row is open until it is.
