@@ -112,11 +112,14 @@ full 0.6 V swing. It stands in signoff/pending with the open items.
 | `make layout` | draws int1 and its leaves with Magic (layout/int1.tcl) into build/layout |
 | `make merged` | extracts ota1, cmfb and int1_sw and merges each device's fingers (tools/merge_fingers.py) into build/merged, the netlists that papsd2's benches simulate |
 | `make layout-rules` | the kit's LU.b and wide-metal spacing rules on int1's GDS (tools/layout_rules.py) |
-| `make plots` | renders doc/plots/int1_layout.png from int1's GDS (tools/plot_layout.py) |
+| `make plots` | renders doc/plots/int1_layout.png from int1's GDS (tools/plot_layout.py) and the datasheet's curves from a sign-off run's files (tools/plot_curves.py, needs requirements-plots.txt) |
+| `make model` | runs the real-number model (model/papsd2_model.sv, Icarus) for 2^18 clocks with the parameter set tests/cases/model_typ.params and prints its spectrum figures |
+| `make flow` | takes the sinc3 decimator (rtl/sinc3.sv) through the kit's stock OpenROAD flow (flow/run.sh) and prints its slack and violations |
 | `make crossings` | each block's shortest bench at the crossings of supply, temperature and passive corners (sweeps/crossings.toml), outside CI |
 
 The project needs `signoff`, the sign-off command installed on the design machines, with
-ngspice, xschem, Magic, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a `signoff run` whose last
+ngspice, xschem, Magic, KLayout, Icarus Verilog, Yosys, OpenROAD with its flow scripts
+under `$FLOW_HOME`, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a `signoff run` whose last
 line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that
 failed is on the open list in signoff/pending, which `make test` prints.
 
@@ -126,9 +129,12 @@ failed is on the open list in signoff/pending, which `make test` prints.
 |---|---|
 | xschem/ | leaf cells (bias, ota1, ota2, cmfb, int1_sw, int2_sw, comp, clkgen), each edited directly |
 | netlist/ | hand-written SPICE of the levels above: int1, int2, papsd2 |
-| bench/ | ngspice testbenches, one a figure group |
+| bench/ | ngspice testbenches, one a figure group, and the decimator's Icarus testbench |
+| rtl/ | sinc3.sv, the decimator by 128 |
+| model/ | the real-number SystemVerilog model of the loop and its testbench |
+| flow/ | the script and settings that take sinc3 through the stock OpenROAD flow |
 | layout/ | int1.tcl, the Magic script that draws ota1, cmfb, int1_sw and int1 on the kit's device generators, and leaves.toml, which `make merged` extracts with |
-| tools/ | measurement scripts (density counter, saturation margin, layout rule measurement), the finger merge of the extracted leaves and the layout plot, with tests in tests/ |
+| tools/ | measurement scripts (density counter, saturation margin, layout rule measurement, spectrum, flow reports), the model and agree benches with their block runs, the model runner, the finger merge of the extracted leaves and the plots, with tests in tests/ |
 | signoff/ | the sign-off configurations (papsd2, and int1 as one drawn cell), the locked limits and the open list |
 | sweeps/ | configurations for runs outside CI |
-| doc/ | design review table, design notes and the layout plot |
+| doc/ | datasheet, design review table, design notes and the plots |
