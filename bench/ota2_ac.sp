@@ -57,25 +57,26 @@ echo "transient end: output cm $&cmtran vcm $&vcmval"
 set vcmv = "$&vcmval"
 set cmtv = "$&cmtran"
 
-* park p1 high, open the dc feedback, close the ac input
+* Park p1 high, open the dc feedback, close the ac input. The feedback opens
+* to 1 meg only, since the pmos gate leakage through 1 gohm moved the inputs
+* 84 mv from vcmi at fast_hot; at 10 hz it returns 3e-5 of the output.
 alter vcmt dc = $&cmtran
 alter vsen dc = 1
 alter vp1 dc = $&vddval
 alter vp1b dc = 0
 alter vp2 dc = 0
 alter vp2b dc = $&vddval
-alter rfbn 1e9
-alter rfbp 1e9
+alter rfbn 1e6
+alter rfbp 1e6
 alter cinp 1
 alter cinn 1
 
-* operating point checks at zero swing. Gate leakage through the opened 1 gohm
-* feedback moves the inputs about 20 mv from vcmi at typ, so they get 50 mv.
+* operating point checks at zero swing
 op
 let cmerr = abs((v(outp) + v(outn)) / 2 - $vcmv)
 let cmterr = abs($cmtv - $vcmv)
 let incm = (v(inp) + v(inn)) / 2 - v(vcmi)
-let opgood = (cmerr lt 0.02) * (cmterr lt 0.02) * (abs(incm) lt 0.05)
+let opgood = (cmerr lt 0.02) * (cmterr lt 0.02) * (abs(incm) lt 0.02)
 set opgoodv = "$&opgood"
 if opgood = 0
   echo "operating point rejected: cm error $&cmerr transient cm error $&cmterr input cm from vcmi $&incm"
