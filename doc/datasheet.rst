@@ -229,21 +229,34 @@ schematic. int1_settle is also judged on the whole drawn int1 in its own configu
      - extracted leaves
    * - SNDR, 50 Hz, 125 mV (dB)
      - at least 70
-     - open
-     - open
-     - open
-     - open
+     - 71.1
+     - 69.3 (open)
+     - 60.1 (open)
+     - 68.4 (open)
+     - model
+   * - HD3 (dBc)
+     -
+     - -71.7
+     - -69.8
+     - -60.3
+     - -68.8
      - model
    * - ones-density, model against transistors
      - at most 0.02
-     - open
-     - open
-     - open
-     - open
-     - model and transistors
+     - 0.0039
+     - -
+     - -
+     - -
+     - model and extracted leaves
 
-Figures in brackets are at corners that the row does not judge. The SNDR and agreement
-rows are open: the model's benches are not yet part of the sign-off run.
+Figures in brackets are at corners that the row does not judge. The model's figures come
+from ``signoff sim signoff/papsd2.toml model`` and ``agree`` of 2026-12-25 (agree at typ
+only), with the model's parameters from block runs at each corner. SNDR misses its row
+at three corners, because OTA1's gain falls to 25.7 dB (slow_hot) to 37.7 dB (fast_hot)
+at 0.6 V differential output and w1 peaks at 0.59 V, so the third harmonic sets it. The
+model also misses the project's w2 agreement row (0.434 V against 0.05 V at typ), because
+int1's step in the transistors depends on the previous decision, which the model does not
+carry.
 
 Power and start-up
 ------------------
@@ -321,6 +334,6 @@ Open items
 ----------
 
 signoff/pending lists every figure not yet met with its reason. At this issue of the
-datasheet: SNDR and the model-against-transistors rows, the int1 layout-rule rows (a
+datasheet: SNDR at slow_cold, slow_hot and fast_hot, the w2 agreement row, the int1 layout-rule rows (a
 tool item; the project's own check finds no violation), one mod run's CPU time, and the
 crossing named under operating conditions.
