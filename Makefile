@@ -8,7 +8,7 @@ CELLS := bias ota1 ota2 cmfb int1_sw int2_sw comp clkgen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: netlists layout merged layout-rules plots sim test unit signoff pending crossings clean
+.PHONY: netlists layout merged layout-rules plots sim model flow test unit signoff pending crossings clean
 
 netlists: $(NETLISTS) build/netlist/int1_cell.spice
 
@@ -56,7 +56,21 @@ build/merged/ota1.spice: build/layout/int1.gds $(LEAVES:%=build/netlist/%.spice)
 layout-rules: build/layout/int1.gds
 	$(PYTHON) tools/layout_rules.py $< --top int1 --check
 
+# the curves come from the files that a sign-off run leaves (RUN), named in the datasheet;
+# they need matplotlib (requirements-plots.txt), which CI does not install
+RUN ?= build/signoff/papsd2/spec
+PLOT_CORNER ?= slow_hot
+
 plots: doc/plots/int1_layout.png
+	$(PYTHON) tools/plot_curves.py loop $(RUN)/ota1_loop/$(PLOT_CORNER)/loop_p2.txt \
+	  $(RUN)/ota1_loop/$(PLOT_CORNER)/loop_p1.txt --output doc/plots/ota1_loop.png \
+	  --title 'OTA1 loop gain in int1, $(PLOT_CORNER), extracted'
+	$(PYTHON) tools/plot_curves.py settle $(RUN)/int1_settle/$(PLOT_CORNER)/settle.txt \
+	  $(RUN)/int1_settle/$(PLOT_CORNER)/settle_marks.txt --output doc/plots/int1_settle.png \
+	  --title 'int1 transfer of a 0.6 V step, $(PLOT_CORNER), extracted'
+	$(PYTHON) tools/plot_curves.py spectrum $(RUN)/model/$(PLOT_CORNER)/model/bits.txt \
+	  --output doc/plots/model_spectrum.png \
+	  --title 'model output, 50 Hz 125 mV, $(PLOT_CORNER), parameters from the block runs'
 
 doc/plots/int1_layout.png: build/layout/int1.gds tools/plot_layout.py
 	$(PYTHON) tools/plot_layout.py $< $@ --top int1
@@ -64,12 +78,20 @@ doc/plots/int1_layout.png: build/layout/int1.gds tools/plot_layout.py
 sim: netlists layout merged
 	signoff sim signoff/papsd2.toml mod --corner typ
 
+# sinc3 through the kit's stock openroad flow, in build/flow
+flow:
+	flow/run.sh
+
 # each block's shortest bench at the crossings of the supply, temperature and passive ranges
 CROSSINGS := slow_cold,fast_hot_low,slow_bcs_cold,slow_bcs_hot,fast_wcs_hot,fast_wcs_cold
 CROSSING_BENCHES := bias ota1_ac ota2_loop cmfb switch int2_sign comp clkgen int1_settle
 
 crossings: netlists layout merged
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings -j 2
+
+# the real-number model at typ, 2^18 clocks of a 125 mV 50 Hz sine
+model:
+	$(PYTHON) tools/run_model.py --params tests/cases/model_typ.params --spectrum
 
 unit:
 	$(PYTHON) -m pytest -q tests
