@@ -571,3 +571,53 @@ VDSAT on each of the four devices (lower current density), and the NMOS cascodes
 drive that lets the sinks' drains sit near 0.12 V, which the one-transistor booster,
 whose threshold sets that node, cannot give. That is a redesign of OTA1 and its drawing,
 not made yet; the sndr row is open until it is.
+
+Icarus and the testbenches
+--------------------------
+Icarus 13 binds a ``parameter string`` only to a literal: overriding the model's PARAMS
+with another parameter, by position or by defparam fails with "Unable to bind variable",
+and ``-P`` reaches only root parameters and ignores a hierarchical name without a word.
+The model's testbench therefore takes its settings as macros (``-DMODEL_PARAMS="path"``).
+In the sinc3 testbench, after a task with a string argument had run, ``$isunknown`` on the
+outputs returned true for known values; X and Z are detected with a reduction XOR
+compared by ``===`` instead. Icarus functions take only input arguments, so the kernel
+reference returns -1 for a word it can't predict.
+
+The model's first cut took 25 s of CPU for 2^18 clocks, because Icarus spends about 0.7 us
+on each ``$exp`` and the transfer made 12 of them a clock. Each Newton step now shares one
+``$exp`` between the error and its derivative, and a run takes 13 to 18 s with the same
+bit stream.
+
+The decimator in the stock flow
+-------------------------------
+The platform's own tracks put 0.48 um on the horizontal layers and 0.42 um on the vertical
+ones, against the cells' grid. With tracks of 0.48 um in x and 0.42 um in y on Metal1 to
+Metal5 and a layer adjustment of 0.3, pin access found 70 instance patterns instead of
+766, and routing took 2.9 CPU minutes instead of 11.4, both without violations. This
+version's ``report_worst_slack`` takes no corner, so a final step reloads the routed
+database with both Liberty corners, the constraints with their 5% derate and the
+extracted parasitics, and reports each corner's worst setup and hold path. The flow's
+Liberty script needs its utility script sourced first in that step. Hold at the fast
+corner has 0.12 ns of margin, and one set of extraction rules serves both corners.
+
+Block runs for the model
+------------------------
+ota2_ac (the model's OTA2 table) held its inputs through 1 GOhm, and gate leakage moved
+them 84 mV from VCMI at fast_hot, so the deck refused its operating point. Its feedback
+now opens to 1 MOhm, which returns 3e-5 of the output at 10 Hz. int2's settling comes
+from model_settle.sp, int1_settle's deck with the first P1 after RST held for 5 clocks.
+Each settling error is read when P1E or P2E opens, against a line through two late
+averages of the held output, because the held output drifts.
+
+int1's step depends on the previous decision
+--------------------------------------------
+In the agree run at typ (60 mV DC, ``signoff sim signoff/papsd2.toml agree --corner typ``
+of 2026-12-25) int1 steps by +262.5 mV for D low after D high, -141.95 mV for D high
+after high and -144.8 mV for D high after low, against +260 and -140 mV. The model has no
+term for this, so its w2 leaves the transistors' from clock 3, by 54 mV at clock 14, and
+a decision differs at clock 15 (w2_err 0.434 V against the row's 0.05 V). With int1's
+input fitted to 58.59 mV the loop equations follow the transistors within 1.6 mV over
+the 32 clocks. int1_offset reads 0.14 mV at typ, so this is not a plain offset, and the
+extracted int1_sw shows no direct coupling from D or DB to S or X. The cause is not
+located. In the same deck LAT shows a 0.83 V runt about 0.3 ns wide where RST falls with
+CLK at 4 clocks; D did not change at typ, and no other corner was looked at.

@@ -38,7 +38,7 @@ whole drawn int1 extracted.
      - OTA1 gain collapses at the w1 peak at 1.08 V, and no row sees it.
      - serious
      - ota1_ac prints gain against output swing, which the model will take at each corner.
-     - ota1_ac prints gain_db_swing_300 and gain_db_swing_600: 51.0 and 25.7 dB at slow_hot against 63.5 dB at rest. The model that takes the table is not built yet and is listed in signoff/pending.
+     - ota1_ac prints gain_db_swing_300 and gain_db_swing_600: 51.0 and 25.7 dB at slow_hot against 63.5 dB at rest. The model bench takes the three points of OTA1 and of OTA2 at each corner; sndr reads 71.1 dB at typ and 60.1, 69.3 and 68.4 dB at slow_hot, slow_cold and fast_hot (``signoff sim`` of 2026-12-25), so the gain at full swing sets it and the row is open in signoff/pending with the analysis in the design notes.
    * - R5
      - Floating SC nodes give the AC and .noise benches a railed operating point.
      - serious
@@ -53,7 +53,7 @@ whole drawn int1 extracted.
      - A comparator timed for the gap before P2 gives a different loop, and the DC density cannot tell.
      - serious
      - LAT rises in the gap after P1 falls, the SR latch holds D until the next LAT, and both DACs use D only in P1, so the comparator has most of a clock to decide.
-     - clkgen prints lat_after_p1_ns and lat_before_p1_ns: 6.0 and 18.8 ns worst (fast_hot), met. The agree bench with w2_err is not built yet and is listed.
+     - clkgen prints lat_after_p1_ns and lat_before_p1_ns: 6.0 and 18.8 ns worst (fast_hot), met. The agree bench prints w2_err over the 32 clocks after RST: 0.434 V at typ against its 0.05 V row, because int1's step depends on the previous decision, which the model does not carry (open in signoff/pending). The planted strobe in the gap before P1 runs the same loop, since both DACs read D only in P1, and is caught by latch_before_p1 instead (-929.8 ns at typ).
    * - R8
      - A start-up shown on one fast ramp can pass a dead reference on a slow ramp.
      - serious
@@ -73,7 +73,7 @@ whole drawn int1 extracted.
      - The sinc3 output coding contradicted itself.
      - minor
      - Unsigned count: 0 at all zeros, 2^20 at density 0.5, 2^21 at all ones.
-     - sinc3 is not built yet and is listed in signoff/pending.
+     - sinc3_tb feeds the model's bit stream at 60 mV and a 50 Hz sine, the three codes and the first two words after rst_n into rtl/sinc3.sv and checks every word against the kernel summed over the bits: 0 failures and 0 unknown outputs over 400 words. The planted comb fault sinc3_comb_delay gives 403 failures.
    * - S1
      - OTA2's NMOS pair at VCMI (0.3 V) starves its tail at slow_cold, because int2 has no CCDS to shift its input to VCM.
      - serious
