@@ -70,7 +70,7 @@ plots: doc/plots/int1_layout.png
 	  --title 'int1 transfer of a 0.6 V step, $(PLOT_CORNER), extracted'
 	$(PYTHON) tools/plot_curves.py spectrum $(RUN)/model/$(PLOT_CORNER)/model/bits.txt \
 	  --output doc/plots/model_spectrum.png \
-	  --title 'model output, 50 Hz 125 mV, $(PLOT_CORNER), parameters from the block runs'
+	  --title 'model, 50 Hz 125 mV, $(PLOT_CORNER), block-run parameters'
 
 doc/plots/int1_layout.png: build/layout/int1.gds tools/plot_layout.py
 	$(PYTHON) tools/plot_layout.py $< $@ --top int1

@@ -142,7 +142,7 @@ holds D until the next LAT, so both DACs read D only in P1.
 Performance
 -----------
 
-Figures are from the sign-off run ``make test`` (.ci/run on a clean clone) of
+Figures are from the sign-off run ``make test`` (.ci/run on a clean clone of 7dbc9ea) of
 2026-12-25. ota1, cmfb and int1_sw are simulated extracted from their layout (capacitance
 only, each device's fingers merged into one instance), every other block from its
 schematic. int1_settle is also judged on the whole drawn int1 in its own configuration.
@@ -244,17 +244,24 @@ schematic. int1_settle is also judged on the whole drawn int1 in its own configu
    * - ones-density, model against transistors
      - at most 0.02
      - 0.0039
-     - -
-     - -
-     - -
+     - 0.0000
+     - 0.0039
+     - 0.0000
+     - model and extracted leaves
+   * - w2, model against transistors, 32 clocks after RST (V)
+     - at most 0.05 (project)
+     - 0.434 (open)
+     - 0.444 (open)
+     - 0.430 (open)
+     - 0.427 (open)
      - model and extracted leaves
 
 Figures in brackets are at corners that the row does not judge. The model's figures come
-from ``signoff sim signoff/papsd2.toml model`` and ``agree`` of 2026-12-25 (agree at typ
-only), with the model's parameters from block runs at each corner. SNDR misses its row
+from the model and agree benches of the same sign-off run (7dbc9ea), with the model's
+parameters from block runs at each corner. SNDR misses its row
 at three corners, because OTA1's gain falls to 25.7 dB (slow_hot) to 37.7 dB (fast_hot)
 at 0.6 V differential output and w1 peaks at 0.59 V, so the third harmonic sets it. The
-model also misses the project's w2 agreement row (0.434 V against 0.05 V at typ), because
+model also misses the project's w2 agreement row (0.427 to 0.444 V against 0.05 V), because
 int1's step in the transistors depends on the previous decision, which the model does not
 carry.
 
@@ -281,10 +288,25 @@ The rest of the modulator is not drawn yet.
 .. image:: plots/int1_layout.png
    :width: 60%
 
+The curves below come from the same sign-off run at slow_hot (``make plots
+RUN=build/signoff/papsd2/spec``): OTA1's loop gain in int1 in its two phase
+configurations, int1's transfer of the 0.6 V step with its error against the 0.1% band
+(leaves extracted), and the model's output spectrum with the block runs' parameters.
+
+.. image:: plots/ota1_loop.png
+   :width: 60%
+
+.. image:: plots/int1_settle.png
+   :width: 60%
+
+.. image:: plots/model_spectrum.png
+   :width: 60%
+
 The routed sinc3 takes 1475 cells (162 flip-flops) on a 79518 um2 die in the kit's stock
 OpenROAD flow, with 377.4 ns of setup slack and 0.12 ns of hold slack over the slow and
-fast corners with a 5% derate, and no routing or antenna violation (``signoff sim
-signoff/papsd2.toml sinc3_flow`` of 2026-12-25).
+fast corners with a 5% derate, and no routing or antenna violation (the sinc3_flow bench
+of the same sign-off run). Its testbench finds no failing word and no unknown output over
+400 words of the model's bit stream, the three codes and the first words after reset.
 
 Changes from the published design
 ---------------------------------

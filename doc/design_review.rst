@@ -5,7 +5,7 @@ Each finding of the design reviews has a line below with its failing case, its f
 test or run that covers it. R1 to R11 come from the review of the plan, S1 and S2 from its
 second review, and D1 to D8 from the review of the first step (the whole circuit at typ).
 Unless a line names another run, figures come from the sign-off run ``make test`` of
-2026-12-25 on the design as it stands (the run that the README's results table names), in
+2026-12-25 (7dbc9ea) on the design as it stands (the run that the README's results table names), in
 which ota1, cmfb and int1_sw are simulated extracted (capacitance only, each device's
 fingers merged into one instance) and the other blocks from their schematics. int1's own figures come from signoff/int1.toml, on the
 whole drawn int1 extracted.
@@ -38,7 +38,7 @@ whole drawn int1 extracted.
      - OTA1 gain collapses at the w1 peak at 1.08 V, and no row sees it.
      - serious
      - ota1_ac prints gain against output swing, which the model will take at each corner.
-     - ota1_ac prints gain_db_swing_300 and gain_db_swing_600: 51.0 and 25.7 dB at slow_hot against 63.5 dB at rest. The model bench takes the three points of OTA1 and of OTA2 at each corner; sndr reads 71.1 dB at typ and 60.1, 69.3 and 68.4 dB at slow_hot, slow_cold and fast_hot (``signoff sim`` of 2026-12-25), so the gain at full swing sets it and the row is open in signoff/pending with the analysis in the design notes.
+     - ota1_ac prints gain_db_swing_300 and gain_db_swing_600: 51.0 and 25.7 dB at slow_hot against 63.5 dB at rest. The model bench takes the three points of OTA1 and of OTA2 at each corner; sndr reads 71.1 dB at typ and 60.1, 69.3 and 68.4 dB at slow_hot, slow_cold and fast_hot, so the gain at full swing sets it and the row is open in signoff/pending with the analysis in the design notes.
    * - R5
      - Floating SC nodes give the AC and .noise benches a railed operating point.
      - serious
@@ -53,7 +53,7 @@ whole drawn int1 extracted.
      - A comparator timed for the gap before P2 gives a different loop, and the DC density cannot tell.
      - serious
      - LAT rises in the gap after P1 falls, the SR latch holds D until the next LAT, and both DACs use D only in P1, so the comparator has most of a clock to decide.
-     - clkgen prints lat_after_p1_ns and lat_before_p1_ns: 6.0 and 18.8 ns worst (fast_hot), met. The agree bench prints w2_err over the 32 clocks after RST: 0.434 V at typ against its 0.05 V row, because int1's step depends on the previous decision, which the model does not carry (open in signoff/pending). The planted strobe in the gap before P1 runs the same loop, since both DACs read D only in P1, and is caught by latch_before_p1 instead (-929.8 ns at typ).
+     - clkgen prints lat_after_p1_ns and lat_before_p1_ns: 6.0 and 18.8 ns worst (fast_hot), met. The agree bench prints w2_err over the 32 clocks after RST: 0.427 to 0.444 V against its 0.05 V row (density_diff 0.0039 worst, met), because int1's step depends on the previous decision, which the model does not carry (open in signoff/pending). The planted strobe in the gap before P1 runs the same loop, since both DACs read D only in P1, and is caught by latch_before_p1 instead (-929.8 ns at typ).
    * - R8
      - A start-up shown on one fast ramp can pass a dead reference on a slow ramp.
      - serious

@@ -35,10 +35,11 @@ them extracted (capacitance only, with each device's fingers merged into one ins
 `make merged`); the other blocks are simulated from their schematics. signoff labels these
 rows "met on the schematic" because papsd2 is a configuration of kind models, but the three
 leaves in it are the extracted ones. Figures are from the sign-off run `make test` (.ci/run
-on a clean clone of 936615c, empty HOME) of 2026-12-25, at the four corners of the
+on a clean clone of 7dbc9ea, empty HOME) of 2026-12-25, at the four corners of the
 specification, int1_offset over its 40 seeds. That run ended SIGNOFF OPEN on both
-configurations, with every planted fault caught, and took 2713 s on 8 cores (one other
-simulation shared the machine); its four mod runs took 26 minutes each. The schematic column gives the same row
+configurations, with every planted fault caught, and took 3047 s on 8 cores with the
+model and agree benches; the run before them (936615c, one other simulation on the
+machine) took 2713 s with the same transistor figures. The schematic column gives the same row
 from `signoff sim signoff/papsd2.toml BENCH --corner typ,slow_cold,slow_hot,fast_hot` of
 2026-12-24 with the same bias (6 seeds for int1_offset), at the corner where the row is
 worst. A dash means the corner is not judged for that row.
@@ -46,8 +47,8 @@ worst. A dash means the corner is not judged for that row.
 | row | limit | typ | slow_cold | slow_hot | fast_hot | schematic, worst | state |
 |---|---|---|---|---|---|---|---|
 | mod_typ, density error at 60 mV | <= 0.02 | 0.0016 | - | - | - | 0.0016 | met |
-| mod_all, density error at 60 mV | <= 0.02 | 0.0016 | 0.0055 | 0.0016 | 0.0055 | 0.0016 | met |
-| power (uW) | <= 250 | 220.6 | (116.6) | (190.1) | (368.9) | 217.5 (typ, before the bias divider) | met |
+| mod_all, density error at 60 mV | <= 0.02 | 0.0016 | 0.0055 | 0.0055 | 0.0016 | 0.0016 | met |
+| power (uW) | <= 250 | 220.6 | (116.5) | (190.1) | (368.8) | 217.5 (typ, before the bias divider) | met |
 | ota1_gain (dB) | >= 60 | 66.9 | 69.2 | 63.5 | 64.9 | 63.5 | met |
 | ota1_pm, worst of P2 transfer and P1 unity gain (deg) | >= 60 | 92.0 | 93.7 | 93.6 | 91.8 | 92.0 | met |
 | ota2_pm, worst of P1 transfer and P2 hold (deg) | >= 60 | 93.9 | 93.6 | 92.5 | 93.9 | 92.5 | met |
@@ -56,7 +57,11 @@ worst. A dash means the corner is not judged for that row.
 | cm_settle (mV) | <= 20 | 1.0 | 0.2 | 0.5 | 2.4 | not run with this bias | met |
 | bias_start (us) | <= 50 | 0.28 | 0.51 | 0.33 | 0.21 | 0.51 | met |
 | noise, estimate (uVrms, stretch) | <= 15 | 6.9 | 6.2 | 7.7 | 7.6 | 7.7 | met |
-| sndr, agree, sinc3 rows | | | | | | | not built |
+| sndr, model (dB) | >= 70 | 71.1 | 69.3 | 60.1 | 68.4 | - | open (signoff/pending) |
+| agree, ones-density model against transistors | <= 0.02 | 0.0039 | 0.0000 | 0.0039 | 0.0000 | - | met |
+| sinc3_bench / sinc3_reset (failures / unknown outputs) | 0 / 0 | 0 / 0 | | | | - | met |
+| sinc3_setup / sinc3_hold (ns, slow and fast, 5% derate) | >= 0 | 377.35 / 0.122 | | | | - | met |
+| sinc3_route (violations) | 0 | 0 | | | | - | met |
 
 Figures in brackets are printed at corners that the row does not judge. Power at
 fast_hot is the IP's own current at 1.32 V and 85 C on the fast process.
@@ -96,6 +101,7 @@ Project rows (same run, extracted leaves):
 | cm_pm (deg) | >= 60 | 68.4 | slow_cold |
 | startup_share (%) | <= 1 | 0.0005 | fast_hot |
 | dout_low / dout_high (% of VDD) | <= 10 / >= 90 | 0.0005 / 99.98 | fast_hot |
+| agree_w2_err (V), model and extracted leaves | <= 0.05 | 0.444, open | slow_cold |
 
 The crossings of the specification's ranges (`make crossings`) are recorded in the design
 notes. One of them misses: at 1.08 V and 85 C on the fast process with the low-resistance
