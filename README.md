@@ -50,7 +50,7 @@ worst. A dash means the corner is not judged for that row.
 | mod_all, density error at 60 mV | <= 0.02 | 0.0016 | 0.0055 | 0.0055 | 0.0016 | 0.0016 | met |
 | power (uW) | <= 250 | 220.6 | (116.5) | (190.1) | (368.8) | 217.5 (typ, before the bias divider) | met |
 | ota1_gain (dB) | >= 60 | 66.9 | 69.2 | 63.5 | 64.9 | 63.5 | met |
-| ota1_pm, worst of P2 transfer and P1 unity gain (deg) | >= 60 | 92.0 | 93.7 | 93.6 | 91.8 | 92.0 | met |
+| ota1_pm, worst of P2 transfer and P1 unity gain (deg) | >= 60 | 92.1 | 93.9 | 93.7 | 91.9 | 92.0 | met |
 | ota2_pm, worst of P1 transfer and P2 hold (deg) | >= 60 | 93.9 | 93.6 | 92.5 | 93.9 | 92.5 | met |
 | int1_settle (ns) | <= 954 | (671.7) | 591.7 | 741.5 | (636.3) | 700.0 | met |
 | int1_offset, mean -+ 3 sigma (mV) | +-2 | - | -0.31 to -0.10 | 0.11 to 0.43 | - | 0.47 to 0.65 (slow_hot, 6 seeds) | met |
