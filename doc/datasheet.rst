@@ -355,7 +355,7 @@ regenerative latch (section 5), and its 524288 Hz clock at OSR 128.
 Open items
 ----------
 
-signoff/pending lists every figure not yet met with its reason. At this issue of the
+signoff/pending lists every figure not yet met with its reason. At this revision of the
 datasheet: SNDR at slow_cold, slow_hot and fast_hot, the w2 agreement row, the int1 layout-rule rows (a
 tool item; the project's own check finds no violation), one mod run's CPU time, and the
 crossing named under operating conditions.
