@@ -164,17 +164,10 @@ def model_trace(workdir, params, clocks, dc=VIN, timeout=600):
         "MODEL_CLOCKS": str(int(clocks)),
         "MODEL_VIN_DC": repr(float(dc)),
     }
-    command = ["iverilog", "-g2012", "-o", str(program)]
-    command += [f"-D{name}={value}" for name, value in defines.items()]
-    command += [str(source) for source in TRACE_SOURCES]
-    compiled = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
-    if compiled.returncode != 0 or not program.exists():
-        raise blocks.BlockError("iverilog failed:\n" + compiled.stderr.strip())
-    simulated = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True,
-                               cwd=workdir, timeout=timeout)
-    output = simulated.stdout + simulated.stderr
-    if simulated.returncode != 0 or "FATAL" in output or "ERROR" in output:
-        raise blocks.BlockError(f"vvp failed (exit {simulated.returncode}):\n{output.strip()}")
+    try:
+        run_model.simulate(TRACE_SOURCES, defines, program, workdir, timeout)
+    except run_model.ModelError as error:
+        raise blocks.BlockError(str(error))
     return read_trace(trace, clocks)
 
 

@@ -30,6 +30,23 @@ def quoted(text):
     return f'"{text}"'
 
 
+def simulate(sources, defines, program, workdir, timeout):
+    """Compile a testbench with its macros in Icarus and run it in workdir."""
+    command = ["iverilog", "-g2012", "-o", str(program)]
+    command += [f"-D{name}={value}" for name, value in defines.items()]
+    command += [str(source) for source in sources]
+    compiled = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
+    if compiled.returncode != 0 or not Path(program).exists():
+        raise ModelError("iverilog failed:\n" + compiled.stderr.strip())
+
+    simulated = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True,
+                               cwd=workdir, timeout=timeout)
+    output = simulated.stdout + simulated.stderr
+    if simulated.returncode != 0 or "FATAL" in output or "ERROR" in output:
+        raise ModelError(f"vvp failed (exit {simulated.returncode}):\n{output.strip()}")
+    return simulated
+
+
 def run(workdir, params="", clocks=CLOCKS, dc=0.0, amplitude=AMPLITUDE, frequency=spectrum.TONE,
         seed=1, timeout=600):
     """Compile and run the model; return the bits (0/1 array) and the full scale in V."""
@@ -55,18 +72,8 @@ def run(workdir, params="", clocks=CLOCKS, dc=0.0, amplitude=AMPLITUDE, frequenc
         "MODEL_VIN_FREQ": repr(float(frequency)),
         "MODEL_SEED": str(int(seed)),
     }
-    command = ["iverilog", "-g2012", "-o", str(program)]
-    command += [f"-D{name}={value}" for name, value in defines.items()]
-    command += [str(source) for source in SOURCES]
-    compiled = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
-    if compiled.returncode != 0 or not program.exists():
-        raise ModelError("iverilog failed:\n" + compiled.stderr.strip())
-
-    simulated = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True,
-                               cwd=workdir, timeout=timeout)
+    simulated = simulate(SOURCES, defines, program, workdir, timeout)
     output = simulated.stdout + simulated.stderr
-    if simulated.returncode != 0 or "FATAL" in output or "ERROR" in output:
-        raise ModelError(f"vvp failed (exit {simulated.returncode}):\n{output.strip()}")
 
     full_scale = None
     for line in simulated.stdout.splitlines():
