@@ -48,8 +48,8 @@ rrst rst_s rst 50
 + VBP VBPC VBN VBNC VDD VSS CMC CMG
 xsw VINP VINN VREFP VREFN VCM VCMI SP SN XP XN OUTP OUTN P1 P1B P1E P1EB P2 P2B P2E P2EB D DB RST
 + VDD VSS int1_sw
-xota XN XP OUTP OUTN CMG VBP VBPC VBN VBNC VDD VSS ota1
-xcmfb OUTP OUTN CMC VCM VBN P1 P1B P2 P2B VDD VSS cmfb
+xota XN XP OUTP OUTN CMG VBCM VBP VBN VBNC VDD VSS ota1
+xcmfb OUTP OUTN CMC VCM VBCM P1 P1B P2 P2B VDD VSS cmfb
 .ends int1_cm
 
 .subckt int2_cm VINP VINN VREFP VREFN VCM VCMI OUTP OUTN P1 P1B P1E P1EB P2 P2B P2E P2EB D DB RST
@@ -100,7 +100,7 @@ bhgp hgp_s 0 v = v(shold) + v(dhold2) + 1e6 * v(servoon) * (v(shold) + v(dhold2)
 rhgp hgp_s xdut2.sp 1e12
 bdh2 dhold2 0 v = 5 * v(servoon) * (v(w2p) - v(w2n) - v(dtarget2))
 vdt2 dtarget2 0 0
-bcm1 cm1_s 0 v = v(vbn) + 1e6 * v(servoon) * ((v(w1p) + v(w1n)) / 2 - v(cmtarget1))
+bcm1 cm1_s 0 v = v(xdut1.vbcm) + 1e6 * v(servoon) * ((v(w1p) + v(w1n)) / 2 - v(cmtarget1))
 rcm1 cm1_s cmc1 1e12
 bcm2 cm2_s 0 v = v(vbn) + 1e6 * v(servoon) * ((v(w2p) + v(w2n)) / 2 - v(cmtarget2))
 rcm2 cm2_s cmc2 1e12

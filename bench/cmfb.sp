@@ -19,8 +19,8 @@ rp2 p2_s p2 50
 rp2b p2b_s p2b 50
 
 * ota1 in differential unity feedback, int1 output load
-xota1 i1p i1n o1p o1n cmc1 vbp vbpc vbn vbnc vdd 0 ota1
-xcm1 o1p o1n cmc1 vcm vbn p1 p1b p2 p2b vdd 0 cmfb
+xota1 i1p i1n o1p o1n cmc1 vbcm1 vbp vbn vbnc vdd 0 ota1
+xcm1 o1p o1n cmc1 vcm vbcm1 p1 p1b p2 p2b vdd 0 cmfb
 rf1n o1p i1n 1k
 rf1p o1n i1p 1k
 cl1p o1p 0 9p

@@ -55,7 +55,7 @@ rrst rsts rst 50
 xbias vdd 0 vbp vbpc vbn vbnc vcmi bias
 xclk clk rst p1 p1b p1e p1eb p2 p2b p2e p2eb lat vdd 0 clkgen
 xint1 vinp vinn vrefpb vrefnb vcmb vcmi w1p w1n p1 p1b p1e p1eb p2 p2b p2e p2eb d db rst
-+ vbp vbpc vbn vbnc vdd 0 int1
++ vbp vbn vbnc vdd 0 int1
 
 * the next stage samples w1 in P2
 xint2 w1p w1n vrefpb vrefnb vcmb vcmi w2p w2n p1 p1b p1e p1eb p2 p2b p2e p2eb d db rst

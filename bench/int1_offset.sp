@@ -46,7 +46,7 @@ rdb dbs db 50
 xbias vdd 0 vbp vbpc vbn vbnc vcmi bias
 xclk clk rst p1 p1b p1e p1eb p2 p2b p2e p2eb lat vdd 0 clkgen
 xint1 vinp vinn vrefpb vrefnb vcmb vcmi w1p w1n p1 p1b p1e p1eb p2 p2b p2e p2eb d db rst
-+ vbp vbpc vbn vbnc vdd 0 int1
++ vbp vbn vbnc vdd 0 int1
 
 * int2 sampling capacitor as the load: w1 plate on P2, summing plate to vcmi on P2E
 xl2np w1p p2 a2p 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1

@@ -29,8 +29,8 @@ rp2 p2_s p2 50
 rp2b p2b_s p2b 50
 
 * ota1 with its cmfb and the int1 output load
-xota inp inn outp outn cmc vbp vbpc vbn vbnc vdd 0 ota1
-xcm outp outn cmc vcm vbn p1 p1b p2 p2b vdd 0 cmfb
+xota inp inn outp outn cmc vbcm vbp vbn vbnc vdd 0 ota1
+xcm outp outn cmc vcm vbcm p1 p1b p2 p2b vdd 0 cmfb
 clp outp 0 9p
 cln outn 0 9p
 
@@ -45,7 +45,7 @@ vacn acn 0 dc {vdd/2}
 * cmc held at its transient value by a servo through 1 tohm, idle in the transient
 vcmt cmtarget 0 {vdd/2}
 vsen servoon 0 0
-bcms cmservo 0 v = v(vbn) + 1e6 * v(servoon) * ((v(outp) + v(outn)) / 2 - v(cmtarget))
+bcms cmservo 0 v = v(vbcm) + 1e6 * v(servoon) * ((v(outp) + v(outn)) / 2 - v(cmtarget))
 rcms cmservo cmc 1e12
 
 * reads the simulation temperature

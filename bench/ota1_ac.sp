@@ -24,7 +24,7 @@ rp2b p2b_s p2b 50
 
 * device under test with its cmfb as int1 wires them, and int1's output load
 .include netlist/int1.spice
-xamp inp inn outp outn cmc vcm vbp vbpc vbn vbnc p1 p1b p2 p2b vdd 0 ota1_cm
+xamp inp inn outp outn cmc vcm vbp vbn vbnc p1 p1b p2 p2b vdd 0 ota1_cm
 clp outp 0 9p
 cln outn 0 9p
 
@@ -43,7 +43,7 @@ vacn acn 0 dc {vdd/2} ac -0.5
 * idle in the transient and feeds cmc through 1 tohm only.
 vcmt cmtarget 0 {vdd/2}
 vsen servoon 0 0
-bcms cmservo 0 v = v(vbn) + 1e6 * v(servoon) * ((v(outp) + v(outn)) / 2 - v(cmtarget))
+bcms cmservo 0 v = v(xamp.vbcm) + 1e6 * v(servoon) * ((v(outp) + v(outn)) / 2 - v(cmtarget))
 rcms cmservo cmc 1e12
 
 .save v(outp) v(outn) v(cmc) v(vcm) v(vdd) v(xamp.xota.tail) v(vbn) v(vbp) v(vbnc) v(vbpc)
@@ -78,7 +78,7 @@ let cmerr = abs(cmop - $vcmv)
 let cmterr = abs($cmtv - $vcmv)
 let tailvds = v(xamp.xota.tail)
 let opgood = (cmerr lt 0.02) * (cmterr lt 0.02)
-show n : vsat vgs ids > sat_op.txt
+show n : vsat vgs ids vds w l > sat_op.txt
 set opgoodv = "$&opgood"
 set tailv = "$&tailvds"
 if opgood = 0

@@ -49,8 +49,8 @@ xsw VINP VINN VREFP VREFN VCM VCMI SP SN XP XN OUTP OUTN P1 P1B P1E P1EB P2 P2B 
 + VDD VSS int1_sw
 vinjn GN XN dc 0 ac 0.5
 vinjp GP XP dc 0 ac -0.5
-xota GN GP OUTP OUTN CMC VBP VBPC VBN VBNC VDD VSS ota1
-xcmfb OUTP OUTN CMC VCM VBN P1 P1B P2 P2B VDD VSS cmfb
+xota GN GP OUTP OUTN CMC VBCM VBP VBN VBNC VDD VSS ota1
+xcmfb OUTP OUTN CMC VCM VBCM P1 P1B P2 P2B VDD VSS cmfb
 .ends int1_open
 .include netlist/int2.spice
 
@@ -78,7 +78,7 @@ vsh shold 0 0.3
 vxh xhold 0 {vdd/2}
 vcmt cmtarget 0 {vdd/2}
 vsen servoon 0 0
-bcms cmservo 0 v = v(vbn) + 1e6 * v(servoon) * ((v(w1p) + v(w1n)) / 2 - v(cmtarget))
+bcms cmservo 0 v = v(xdut.vbcm) + 1e6 * v(servoon) * ((v(w1p) + v(w1n)) / 2 - v(cmtarget))
 rcms cmservo xdut.cmc 1e12
 
 .save v(p1) v(p2) v(vcmi) v(xdut.sn) v(xdut.sp) v(w1p) v(w1n) v(vcm) v(vdd) v(xdut.xn) v(xdut.xp) v(xdut.gn) v(xdut.gp)
@@ -128,7 +128,7 @@ op
 let cmop = (v(w1p) + v(w1n)) / 2
 let cmerr = abs(cmop - $vcmv)
 let phasegood = (cmerr lt 0.02) * (abs(v(p1) - 0) lt 0.05) * (abs(v(p2) - $vddv) lt 0.05)
-show n : vsat vgs ids > sat_p2.txt
+show n : vsat vgs ids vds w l > sat_p2.txt
 set opgoodv = "$&phasegood"
 set cmerrv = "$&cmerr"
 echo "p2 charge transfer: output cm $&cmop"
@@ -180,7 +180,7 @@ op
 let cmop = (v(w1p) + v(w1n)) / 2
 let cmerr = abs(cmop - $vcmv)
 let phasegood = (cmerr lt 0.02) * (abs(v(p1) - $vddv) lt 0.05) * (abs(v(p2) - 0) lt 0.05)
-show n : vsat vgs ids > sat_p1.txt
+show n : vsat vgs ids vds w l > sat_p1.txt
 set opgoodv = "$&phasegood"
 set cmerrv = "$&cmerr"
 echo "p1 unity gain: output cm $&cmop"

@@ -138,7 +138,7 @@ let cmerr = abs(cmop - $vcmv)
 let dmop = v(w2p) - v(w2n)
 let dmerr = abs(dmop - $dmv)
 let phasegood = (cmerr lt 0.02) * (dmerr lt 0.02) * (abs(v(p1) - $vddv) lt 0.05) * (abs(v(p2) - 0) lt 0.05)
-show n : vsat vgs ids > sat_p1.txt
+show n : vsat vgs ids vds w l > sat_p1.txt
 set opgoodv = "$&phasegood"
 set cmerrv = "$&cmerr"
 set dmerrv = "$&dmerr"
@@ -192,7 +192,7 @@ let cmerr = abs(cmop - $vcmv)
 let dmop = v(w2p) - v(w2n)
 let dmerr = abs(dmop - $dmv)
 let phasegood = (cmerr lt 0.02) * (dmerr lt 0.02) * (abs(v(p1) - 0) lt 0.05) * (abs(v(p2) - $vddv) lt 0.05)
-show n : vsat vgs ids > sat_p2.txt
+show n : vsat vgs ids vds w l > sat_p2.txt
 set opgoodv = "$&phasegood"
 set cmerrv = "$&cmerr"
 set dmerrv = "$&dmerr"

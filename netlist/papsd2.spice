@@ -5,7 +5,7 @@
 xbias VDD VSS VBP VBPC VBN VBNC VCMI bias
 xclk CLK RST P1 P1B P1E P1EB P2 P2B P2E P2EB LAT VDD VSS clkgen
 xint1 VINP VINN VREFP VREFN VCM VCMI W1P W1N P1 P1B P1E P1EB P2 P2B P2E P2EB DOUT DB RST
-+ VBP VBPC VBN VBNC VDD VSS int1
++ VBP VBN VBNC VDD VSS int1
 xint2 W1P W1N VREFP VREFN VCM VCMI W2P W2N P1 P1B P1E P1EB P2 P2B P2E P2EB DOUT DB RST
 + VBP VBPC VBN VBNC VDD VSS int2
 * the comparator's Q is DOUT and drives both DACs

@@ -99,3 +99,57 @@ def test_other_device_kinds_pass_unread():
     assert worst(devices, ['n.xamp.xota.'])[0] == pytest.approx(0.0553)
     with pytest.raises(ShowError):
         worst(devices, ['n.xbias.xr'])
+
+
+def full_table(devices):
+    """One show block with vds, w and l: devices as (name, vsat, vgs, ids, vds, w, l)."""
+    header = ' PSP103VA: A simulator independent device loaded with OSDI\n'
+    lines = ['     device ' + ' '.join(d[0] for d in devices),
+             '      model ' + ' '.join('m:sg13g2' for _ in devices)]
+    for index, parameter in enumerate(('vsat', 'vgs', 'ids', 'vds', 'w', 'l'), 1):
+        lines.append('%11s ' % parameter + ' '.join('%21g' % d[index] for d in devices))
+    return header + '\n'.join(lines) + '\n\n'
+
+
+TWO_STAGE = [('n.xamp.xota.x1.nsg13_', 0.180, -0.40, -2.4e-5, -0.30, 192e-6, 0.5e-6),
+             ('n.xamp.xota.x2.nsg13_', 0.140, 0.21, 2.4e-5, 0.34, 150e-6, 2e-6),
+             ('n.xamp.xota.x3.nsg13_', 0.060, 0.30, 1e-5, 0.55, 80e-6, 2e-6),
+             ('n.xamp.xota.x4.nsg13_', 0.007, 0.14, 3e-6, 0.14, 27e-6, 2e-6)]
+
+RESISTOR = (' r3_cmc: A simulator independent device loaded with OSDI\n'
+            '     device      n.xamp.xota.xr1.nr1\n'
+            '      model     xamp.xota.xr1:res_rppd\n'
+            '       vsat             ?????????\n'
+            '        vgs             ?????????\n'
+            '        ids             ?????????\n'
+            '        vds             ?????????\n'
+            '          w              5.06e-07\n'
+            '          l               0.00015\n\n')
+
+
+def test_diode_and_resistor_in_the_block_left_out():
+    devices = parse(full_table(TWO_STAGE) + RESISTOR, 'case')
+    assert worst(devices, ['n.xamp.xota.']) == (0.060, 'n.xamp.xota.x3.nsg13_', 3)
+
+
+@pytest.mark.parametrize('order', [1, -1])
+def test_sizes_pick_the_output_stage(order):
+    devices = parse(full_table(TWO_STAGE[::order]), 'case')
+    sizes = [(192e-6, 0.5e-6), (150e-6, 2e-6)][::order]
+    assert worst(devices, ['n.xamp.xota.'], sizes) == (0.140, 'n.xamp.xota.x2.nsg13_', 2)
+
+
+def test_size_without_w_and_l_in_the_table_fails():
+    with pytest.raises(ShowError):
+        worst(parse(table(OTA), 'case'), ['n.xamp.xota.'], [(192e-6, 0.5e-6)])
+
+
+def test_size_option(tmp_path):
+    path = tmp_path / 'sat.txt'
+    path.write_text(full_table(TWO_STAGE))
+    result = run(path, '--scope', 'n.xamp.xota.', '--size', '192e-6,0.5e-6',
+                 '--figure', 'output_margin_mv')
+    assert result.returncode == 0
+    assert 'output_margin_mv = 180.00' in result.stdout
+    assert run(path, '--scope', 'n.xamp.xota.', '--size', '192e-6').returncode == 2
+    assert run(path, '--scope', 'n.xamp.xota.', '--size', '1e-6,1e-6').returncode == 2

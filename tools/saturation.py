@@ -1,15 +1,20 @@
 #!/usr/bin/env python3
 """Smallest VDS - VDSAT over the devices of one block, from ngspice 'show' tables.
 
-The deck writes each operating point with `show n : vsat vgs ids > FILE`. Device
-names in a drawn block are the extractor's, so the block is picked by its
-instance path, and dummies (gate tied to source) are left out.
+The deck writes each operating point with `show n : vsat vgs ids vds w l > FILE`.
+Device names in a drawn block are the extractor's, so the block is picked by its
+instance path and, where a figure wants some devices only, by their width and
+length. Dummies (gate tied to source), diodes (drain tied to gate) and the kit's
+resistors, which report no operating point, are left out.
 """
 import argparse
 import sys
 
 PARAMETERS = ('vsat', 'vgs', 'ids')
+OPTIONAL = ('vds', 'w', 'l')
 DUMMY_VGS = 1e-3
+DIODE_VDS = 1e-3
+SIZE_TOLERANCE = 1e-3
 UNKNOWN = '?????????'
 
 
@@ -31,7 +36,7 @@ def parse(text, source):
             if repeated:
                 raise ShowError('%s:%d: %s listed twice (names cut short?)' % (source, number, repeated[0]))
             continue
-        if names is None or words[0] not in PARAMETERS:
+        if names is None or words[0] not in PARAMETERS + OPTIONAL:
             raise ShowError('%s:%d: unexpected line %r' % (source, number, line.strip()))
         if len(words) - 1 != len(names):
             raise ShowError('%s:%d: %d values for %d devices' % (source, number, len(words) - 1, len(names)))
@@ -47,16 +52,33 @@ def parse(text, source):
     return devices
 
 
-def worst(devices, scopes):
-    """Smallest vsat over the working devices under the scopes, with its device and the count."""
+def size_matches(values, sizes):
+    for width, length in sizes:
+        if values.get('w') is None or values.get('l') is None:
+            raise ShowError('a size is asked for, but the table has no w and l')
+        if (abs(values['w'] - width) <= SIZE_TOLERANCE * width
+                and abs(values['l'] - length) <= SIZE_TOLERANCE * length):
+            return True
+    return False
+
+
+def worst(devices, scopes, sizes=()):
+    """Smallest vsat over the working devices under the scopes (and of the sizes,
+    if any are given), with its device and the count."""
     picked = []
     for name, values in devices.items():
         if not any(name.startswith(scope) for scope in scopes):
+            continue
+        if all(values.get(p) is None for p in PARAMETERS):
             continue
         missing = [p for p in PARAMETERS if values.get(p) is None]
         if missing:
             raise ShowError('%s has no %s' % (name, ', '.join(missing)))
         if abs(values['vgs']) < DUMMY_VGS:
+            continue
+        if values.get('vds') is not None and abs(values['vds'] - values['vgs']) < DIODE_VDS:
+            continue
+        if sizes and not size_matches(values, sizes):
             continue
         picked.append((values['vsat'], name))
     if not picked:
@@ -70,18 +92,27 @@ def main():
     parser.add_argument('files', nargs='+', help='show outputs, one an operating point')
     parser.add_argument('--scope', action='append', required=True,
                         help='instance path of the block, as show prints it (n.xamp.xota.)')
+    parser.add_argument('--size', action='append', default=[], metavar='W,L',
+                        help='only devices of this width and length in metres (repeatable)')
     parser.add_argument('--figure', default='vdsat_margin_mv')
     options = parser.parse_args()
 
     results = []
     try:
+        sizes = []
+        for text in options.size:
+            try:
+                width, length = (float(field) for field in text.split(','))
+            except ValueError:
+                raise ShowError('--size %r is not W,L' % text)
+            sizes.append((width, length))
         for path in options.files:
             try:
                 with open(path) as handle:
                     text = handle.read()
             except OSError as error:
                 raise ShowError('cannot read %s: %s' % (path, error.strerror))
-            margin, name, count = worst(parse(text, path), options.scope)
+            margin, name, count = worst(parse(text, path), options.scope, sizes)
             print('%s: %d devices, smallest margin %.1f mV at %s' % (path, count, margin * 1e3, name))
             results.append(margin)
     except ShowError as error:
