@@ -118,6 +118,7 @@ foreach half 0.15 0.3
   let vodout = v(outp) - v(outn)
   set swcmv = "$&swcm"
   set vodv = "$&vodout"
+  show n : vsat vgs ids vds w l > sat_sw{$half}.txt
   ac lin 1 10 10
   let gsw = db(abs(v(outp) - v(outn)))
   let swcm = $swcmv

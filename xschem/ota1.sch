@@ -22,34 +22,34 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=FN}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {10 ua in weak inversion, gm1 0.25 ms} -40 50 0 0 0.2 0.2 {}
+T {15 ua in weak inversion, gm1 0.37 ms} -40 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=M2 l=2u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -30 0 0 {name=l5 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 440 30 0 0 {name=l7 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 440 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {matched to m1, 10 ua} 380 50 0 0 0.2 0.2 {}
-T {tail, 8 vbn units} 840 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=M3 l=2u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {matched to m1, 15 ua} 380 50 0 0 0.2 0.2 {}
+T {tail, 12 vbn units} 840 -80 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=M3 l=2u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 -30 0 0 {name=l9 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 820 0 0 0 {name=l10 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 860 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 860 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {20 ua: over cc, 5 v/us at typ and 3 v/us at slow_cold} 800 50 0 0 0.2 0.2 {}
+T {30 ua: over cc, 6.6 v/us at typ and 3.7 v/us at slow_cold} 800 50 0 0 0.2 0.2 {}
 T {top sources on the cm loop's gate top} 0 120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M4 l=0.5u w=88u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M4 l=0.5u w=110u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 200 0 0 {name=l14 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 20 230 0 0 {name=l15 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 20 200 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {20 ua = input + fold; 0.23 ua/um keeps vdsat near 0.14 v
+T {25 ua = input + fold; 0.23 ua/um keeps vdsat near 0.14 v
 under the fifth of vdd that casc leaves it} -40 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 200 0 0 {name=M5 l=0.5u w=88u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 200 0 0 {name=M5 l=0.5u w=110u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 170 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 200 0 0 {name=l18 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 440 230 0 0 {name=l19 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 440 200 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {matched to m4, 20 ua} 380 250 0 0 0.2 0.2 {}
+T {matched to m4, 25 ua} 380 250 0 0 0.2 0.2 {}
 T {folded cascodes} 840 120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 200 0 0 {name=M6 l=0.5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 170 0 0 {name=l21 sig_type=std_logic lab=FP}
@@ -147,12 +147,12 @@ C {lab_pin.sym} 1280 830 0 0 {name=l75 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 800 0 0 {name=l76 sig_type=std_logic lab=VSS}
 T {matched to m14, 24 ua} 1220 850 0 0 0.2 0.2 {}
 T {miller compensation with nulling resistors} 0 920 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=C3 model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=C3 model=cap_cmim w=55u l=55u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 970 0 0 {name=l77 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 0 1030 0 0 {name=l78 sig_type=std_logic lab=ZP}
-T {3.8 pf: gm1 / cc sets a gbw of 7 to 11 mhz,
-tail / cc the 3 v/us slew at slow_cold} -40 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 1000 0 0 {name=C4 model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+T {4.6 pf: gm1 / cc sets a gbw of 8 to 14 mhz,
+and tail / cc keeps 3.7 v/us of slew at slow_cold} -40 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 1000 0 0 {name=C4 model=cap_cmim w=55u l=55u m=1 spiceprefix=X}
 C {lab_pin.sym} 420 970 0 0 {name=l79 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 420 1030 0 0 {name=l80 sig_type=std_logic lab=ZN}
 T {matched to c3} 380 1050 0 0 0.2 0.2 {}
@@ -226,7 +226,7 @@ C {lab_pin.sym} -20 1600 0 0 {name=l122 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 20 1630 0 0 {name=l123 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 20 1600 0 0 {name=l124 sig_type=std_logic lab=VDD}
 T {top diode, a low impedance so that the cm loop has one slow node;
-the tops are 6.8x it and need 2.9 ua when gp sits at gref} -40 1650 0 0 0.2 0.2 {}
+the tops are 8.5x it and need 2.9 ua when gp sits at gref} -40 1650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 1600 0 0 {name=M28 l=0.5u w=13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1570 0 0 {name=l125 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 1600 0 0 {name=l126 sig_type=std_logic lab=TOPD}
