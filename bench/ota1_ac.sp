@@ -46,7 +46,7 @@ vsen servoon 0 0
 bcms cmservo 0 v = v(xamp.vbcm) + 1e6 * v(servoon) * ((v(outp) + v(outn)) / 2 - v(cmtarget))
 rcms cmservo cmc 1e12
 
-.save v(outp) v(outn) v(cmc) v(vcm) v(vdd) v(xamp.xota.tail) v(vbn) v(vbp) v(vbnc) v(vbpc)
+.save v(outp) v(outn) v(cmc) v(vcm) v(vdd) v(xamp.xota.tail) v(xamp.xota.qp) v(xamp.xota.qn)
 
 .control
 set num_threads=1
@@ -77,11 +77,14 @@ let cmop = (v(outp) + v(outn)) / 2
 let cmerr = abs(cmop - $vcmv)
 let cmterr = abs($cmtv - $vcmv)
 let tailvds = v(xamp.xota.tail)
+let stagecm = (v(xamp.xota.qp) + v(xamp.xota.qn)) / 2
 let opgood = (cmerr lt 0.02) * (cmterr lt 0.02)
-show n : vsat vgs ids vds w l > sat_op.txt
 set opgoodv = "$&opgood"
 set tailv = "$&tailvds"
-if opgood = 0
+if opgood
+  show n : vsat vgs ids vds w l > sat_op.txt
+  echo "stage_cm_v = $&stagecm"
+else
   echo "operating point rejected: cm error $&cmerr transient cm error $&cmterr"
 end
 
@@ -101,6 +104,8 @@ end
 
 let ugf = real(ugf)
 let report = $opgoodv * (gain0 gt 0) * (ugf gt 0)
+set reportv = "$&report"
+set gain0v = "$&gain0"
 if report
   echo "gain_db = $&gain0"
   let gbw = ugf / 1e6
@@ -116,17 +121,24 @@ foreach half 0.15 0.3
   op
   let swcm = abs((v(outp) + v(outn)) / 2 - $vcmv)
   let vodout = v(outp) - v(outn)
+  let swgood = $opgoodv * (swcm lt 0.02) * (abs(vodout - 2 * $half) lt 0.01)
   set swcmv = "$&swcm"
   set vodv = "$&vodout"
-  show n : vsat vgs ids vds w l > sat_sw{$half}.txt
+  set swgoodv = "$&swgood"
+  if swgood
+    show n : vsat vgs ids vds w l > sat_sw{$half}.txt
+  end
   ac lin 1 10 10
   let gsw = db(abs(v(outp) - v(outn)))
-  let swcm = $swcmv
   echo "output $half v per side: differential $vodv cm error $swcmv"
-  if $opgoodv * (swcm lt 0.02)
+  if $swgoodv
     if $point = 0
       echo "gain_db_swing_300 = $&gsw"
       echo "gain_db_swing = $&gsw"
+      if $reportv
+        let drop = $gain0v - gsw
+        echo "gain_drop_db = $&drop"
+      end
     else
       echo "gain_db_swing_600 = $&gsw"
     end

@@ -153,3 +153,28 @@ def test_size_option(tmp_path):
     assert 'output_margin_mv = 180.00' in result.stdout
     assert run(path, '--scope', 'n.xamp.xota.', '--size', '192e-6').returncode == 2
     assert run(path, '--scope', 'n.xamp.xota.', '--size', '1e-6,1e-6').returncode == 2
+
+
+def test_count_option(tmp_path):
+    path = tmp_path / 'sat.txt'
+    path.write_text(full_table(TWO_STAGE))
+    sizes = ['--size', '192e-6,0.5e-6', '--size', '150e-6,2e-6']
+    result = run(path, '--scope', 'n.xamp.xota.', *sizes, '--count', '2')
+    assert result.returncode == 0
+    assert 'vdsat_margin_mv = 140.00' in result.stdout
+    for count in ('1', '3', 'two'):
+        result = run(path, '--scope', 'n.xamp.xota.', *sizes, '--count', count)
+        assert result.returncode == 2
+        assert 'vdsat_margin_mv' not in result.stdout
+
+
+def test_count_checked_in_every_file(tmp_path):
+    full = tmp_path / 'full.txt'
+    short = tmp_path / 'short.txt'
+    full.write_text(full_table(TWO_STAGE))
+    short.write_text(full_table(TWO_STAGE[:1]))
+    for files in ([full, short], [short, full]):
+        result = run(*files, '--scope', 'n.xamp.xota.', '--size', '192e-6,0.5e-6',
+                     '--size', '150e-6,2e-6', '--count', '2')
+        assert result.returncode == 2
+        assert 'vdsat_margin_mv' not in result.stdout

@@ -94,6 +94,8 @@ def main():
                         help='instance path of the block, as show prints it (n.xamp.xota.)')
     parser.add_argument('--size', action='append', default=[], metavar='W,L',
                         help='only devices of this width and length in metres (repeatable)')
+    parser.add_argument('--count', type=int, metavar='N',
+                        help='exactly this many devices must be picked in each file')
     parser.add_argument('--figure', default='vdsat_margin_mv')
     options = parser.parse_args()
 
@@ -113,6 +115,8 @@ def main():
             except OSError as error:
                 raise ShowError('cannot read %s: %s' % (path, error.strerror))
             margin, name, count = worst(parse(text, path), options.scope, sizes)
+            if options.count is not None and count != options.count:
+                raise ShowError('%s: %d devices picked, %d expected' % (path, count, options.count))
             print('%s: %d devices, smallest margin %.1f mV at %s' % (path, count, margin * 1e3, name))
             results.append(margin)
     except ShowError as error:
