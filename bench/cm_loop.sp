@@ -75,6 +75,16 @@ ibrk1 0 cmg1 dc 0 ac 0
 vbrk2 cmg2 cmc2 dc 0 ac 0
 ibrk2 0 cmg2 dc 0 ac 0
 
+* OTA1's first-stage cm loop (GP/GN, the pairs, TOP, the tops, the folds, QP/QN
+* and R1/R2) lies inside the ota1 leaf and can't be cut. By Blackman's relation the
+* cm impedance at GP/GN is Z0 / (1 + T), with Z0 the impedance while TOP is held,
+* and the return ratio with the port shorted is zero because the pairs sense GP/GN.
+* TOP is held by superposition of a run that injects at TOP, since a capacitor hold
+* moved the operating point wherever ngspice fell back to a transient op.
+igp1 0 xdut1.xota.gp dc 0 ac 0
+ign1 0 xdut1.xota.gn dc 0 ac 0
+itop1 0 xdut1.xota.top dc 0 ac 0
+
 * Holds of the floating nodes, as in the differential loop benches. Each servo
 * feeds its node through 1 TOhm and adds 1 uS to it, small against the ccds and
 * cint admittances at the crossover. The cmc servo also forms a common-mode path
@@ -112,6 +122,7 @@ vsen servoon 0 0
 
 .save v(p1) v(p2) v(vcmi) v(vcm) v(vdd) v(w1p) v(w1n) v(w2p) v(w2n)
 .save v(cmc1) v(cmg1) v(cmc2) v(cmg2) i(vbrk1) i(vbrk2)
+.save v(xdut1.xota.gp) v(xdut1.xota.gn) v(xdut1.xota.top)
 .control
 set num_threads=1
 
@@ -152,6 +163,7 @@ foreach park 2 1
     set p1level = 0
     set p2level = $vddv
     set name1 = "ota1 p2 transfer"
+    set name3 = "ota1 p2 transfer, first stage"
     set name2 = "ota2 p2 hold"
   else
     set on = ( vp1 vp1e )
@@ -161,6 +173,7 @@ foreach park 2 1
     set p1level = $vddv
     set p2level = 0
     set name1 = "ota1 p1 unity gain"
+    set name3 = "ota1 p1 unity gain, first stage"
     set name2 = "ota2 p1 transfer"
   end
   foreach source $on
@@ -193,37 +206,58 @@ foreach park 2 1
   set cmerr2v = "$&cmerr2"
   set dmerr2v = "$&dmerr2"
 
-  foreach ota 1 2
-    if $ota = 1
-      set name = "$name1"
-      set good = $good1v
-      set cmerrv = $cmerr1v
-    else
+  foreach cmloop 1 2 3
+    if $cmloop = 2
       set name = "$name2"
       set good = $good2v
-      set cmerrv = $cmerr2v
-    end
-    echo "$name: output cm error $cmerrv V"
-    if $ota = 2
+      echo "$name: output cm error $cmerr2v V"
       echo "$name: output difference error $dmerr2v V"
+    else
+      set name = "$name1"
+      set good = $good1v
+    end
+    if $cmloop = 1
+      echo "$name: output cm error $cmerr1v V"
     end
 
-    * series voltage injection
-    alter @vbrk{$ota}[acmag] = 1
-    alter @ibrk{$ota}[acmag] = 0
-    ac dec 40 1k 1g
-    let tv = -v(cmc{$ota}) / v(cmg{$ota})
-    set vrun = "$curplot"
+    if $cmloop = 3
+      set name = "$name3"
 
-    * shunt current injection
-    alter @vbrk{$ota}[acmag] = 0
-    alter @ibrk{$ota}[acmag] = 1
-    ac dec 40 1k 1g
-    let ia = i(vbrk{$ota})
-    let ti = ia / (1 - ia)
-    let tv = {$vrun}.tv
-    let loop = (tv * ti - 1) / (tv + ti + 2)
-    alter @ibrk{$ota}[acmag] = 0
+      * cm injection at gp/gn, then at top
+      alter @igp1[acmag] = 1
+      alter @ign1[acmag] = 1
+      ac dec 40 1k 1g
+      let vport = (v(xdut1.xota.gp) + v(xdut1.xota.gn)) / 2
+      let vtop = v(xdut1.xota.top)
+      set portrun = "$curplot"
+      alter @igp1[acmag] = 0
+      alter @ign1[acmag] = 0
+      alter @itop1[acmag] = 1
+      ac dec 40 1k 1g
+      alter @itop1[acmag] = 0
+
+      * Z0 / Z - 1 with Z0 = Z - vtop vport' / vtop', primes for the run at top
+      let vportb = (v(xdut1.xota.gp) + v(xdut1.xota.gn)) / 2
+      let loop = -{$portrun}.vtop * vportb / ({$portrun}.vport * v(xdut1.xota.top))
+    else
+
+      * series voltage injection
+      alter @vbrk{$cmloop}[acmag] = 1
+      alter @ibrk{$cmloop}[acmag] = 0
+      ac dec 40 1k 1g
+      let tv = -v(cmc{$cmloop}) / v(cmg{$cmloop})
+      set vrun = "$curplot"
+
+      * shunt current injection
+      alter @vbrk{$cmloop}[acmag] = 0
+      alter @ibrk{$cmloop}[acmag] = 1
+      ac dec 40 1k 1g
+      let ia = i(vbrk{$cmloop})
+      let ti = ia / (1 - ia)
+      let tv = {$vrun}.tv
+      let loop = (tv * ti - 1) / (tv + ti + 2)
+      alter @ibrk{$cmloop}[acmag] = 0
+    end
 
     let loopmag = abs(loop)
     let loopphase = cph(loop) * 180 / pi
