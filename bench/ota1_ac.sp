@@ -79,10 +79,10 @@ let cmterr = abs($cmtv - $vcmv)
 let tailvds = v(xamp.xota.tail)
 let stagecm = (v(xamp.xota.qp) + v(xamp.xota.qn)) / 2
 let opgood = (cmerr lt 0.02) * (cmterr lt 0.02)
+show n : vsat vgs ids vds w l > sat_op.txt
 set opgoodv = "$&opgood"
 set tailv = "$&tailvds"
 if opgood
-  show n : vsat vgs ids vds w l > sat_op.txt
   echo "stage_cm_v = $&stagecm"
 else
   echo "operating point rejected: cm error $&cmerr transient cm error $&cmterr"
@@ -125,9 +125,7 @@ foreach half 0.15 0.3
   set swcmv = "$&swcm"
   set vodv = "$&vodout"
   set swgoodv = "$&swgood"
-  if swgood
-    show n : vsat vgs ids vds w l > sat_sw{$half}.txt
-  end
+  show n : vsat vgs ids vds w l > sat_sw{$half}.txt
   ac lin 1 10 10
   let gsw = db(abs(v(outp) - v(outn)))
   echo "output $half v per side: differential $vodv cm error $swcmv"
