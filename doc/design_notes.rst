@@ -218,6 +218,79 @@ operating point at every AC point, so the servos are ungated at a gain of 1e6. A
 ten times weaker moved the margins by under 0.5 degree at typ but missed the output
 common mode by up to 61 mV at slow_hot.
 
+OTA1's first-stage common-mode loop
+-----------------------------------
+Cause: the loop that holds QP and QN (R1 and R2 to GP and GN, the pairs M21 to M24, TOP,
+the top sources M4 and M5, the folds) lies inside the ota1 leaf, so cm_loop can't cut it
+as it cuts CMC. Blackman's relation at the common mode of QP and QN, with TOP held through
+1 F to a source at its operating point, read a loop gain of -0.86 in the P1 park at typ.
+ngspice falls back to a transient operating point there, and the held run's QP and QN
+moved by 0.52 V. A 1 mOhm hold to a source at exactly TOP's operating point moved them as
+far, and by 0.16 V in the P2 park at slow_hot.
+Fix: cm_loop injects a common-mode current at GP and GN and, in a second run, at TOP. The
+impedance with TOP held is the superposition of the two runs, so every run has the one
+operating point, and the loop gain is -vtop,a vport,b / (vport,a vtop,b) (a for the run at
+the port, b for the run at TOP). The port is GP and GN because it agrees best with a
+double injection at a cut of TOP (a scratch copy of ota1 with the gates of M4 and M5 on a
+net of their own, series and shunt injection as at CMC). With GP and GN held, that cut's
+loop gain stays under 0.013 at every frequency (P2 park, typ), so the return ratio with
+the port shorted is near zero, as the relation needs. Phase margins of the three methods
+(``signoff sim`` of a scratch configuration on the schematic, 2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - park
+     - QP/QN (deg)
+     - GP/GN (deg)
+     - cut at TOP (deg)
+   * - typ
+     - P2 transfer
+     - 124.8
+     - 118.1
+     - 116.5
+   * - typ
+     - P1 unity gain
+     - 112.5
+     - 107.1
+     - 105.0
+   * - slow_cold
+     - P2 transfer
+     - 110.8
+     - 107.3
+     - 106.5
+   * - slow_cold
+     - P1 unity gain
+     - 99.3
+     - 96.6
+     - 95.4
+   * - slow_hot
+     - P2 transfer
+     - 118.5
+     - 115.5
+     - 114.9
+   * - slow_hot
+     - P1 unity gain
+     - 107.4
+     - 104.8
+     - 103.6
+   * - fast_hot
+     - P2 transfer
+     - 130.0
+     - 121.5
+     - 119.5
+   * - fast_hot
+     - P1 unity gain
+     - 116.2
+     - 109.8
+     - 107.5
+
+GP/GN reads 0.6 to 2.3 degrees above the cut and QP/QN 3.6 to 10.5 above it. The probed
+nets keep their names through an extraction: the merged netlist of the previous drawing of
+ota1 (``make netlists layout merged`` on 10e9776) has tail, fp, fn, gp and gn as in its
+schematic. The redrawn ota1 has not been extracted yet.
+
 Cascode bias that did not track the OTA devices
 -----------------------------------------------
 Cause: VBPC and VBNC were drops across rhigh resistors, a fixed multiple of the core's
