@@ -17,28 +17,18 @@ C {opin.sym} -400 -220 0 0 {name=p10 lab=P2EB}
 C {opin.sym} -400 -200 0 0 {name=p11 lab=LAT}
 C {iopin.sym} -400 -180 0 0 {name=p12 lab=VDD}
 C {iopin.sym} -400 -160 0 0 {name=p13 lab=VSS}
-T {clock input: clkb = nor(clk, rst), so rst holds the p1 phases and ota1 stays in unity gain while cint is cleared} 0 -40 0 0 0.3 0.3 {}
+T {clock input} 0 -40 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=MNCI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 10 0 0 {name=l1 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} -20 40 0 0 {name=l2 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 20 70 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 40 0 0 {name=l4 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 40 0 0 {name=MPCI1 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 10 0 0 {name=l5 sig_type=std_logic lab=ncr}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 40 0 0 {name=MPCI1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 10 0 0 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 140 40 0 0 {name=l6 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 180 70 0 0 {name=l7 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 180 40 0 0 {name=l8 sig_type=std_logic lab=VDD}
-T {clk receiver, 0.5u/2.4u: the series pmos pair keeps the edges equal} 340 30 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MNCI1R l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -130 0 0 {name=l901 sig_type=std_logic lab=clkb}
-C {lab_pin.sym} -20 -100 0 0 {name=l902 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 20 -70 0 0 {name=l903 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 -100 0 0 {name=l904 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 -100 0 0 {name=MPCI1R l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 -130 0 0 {name=l905 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 140 -100 0 0 {name=l906 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 180 -70 0 0 {name=l907 sig_type=std_logic lab=ncr}
-C {lab_pin.sym} 180 -100 0 0 {name=l908 sig_type=std_logic lab=VDD}
+T {clk receiver, 0.5u/1.2u for equal edges, 8 na} 340 30 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=MNCI2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 150 0 0 {name=l9 sig_type=std_logic lab=clki}
 C {lab_pin.sym} -20 180 0 0 {name=l10 sig_type=std_logic lab=clkb}

@@ -44,7 +44,7 @@ C {lab_pin.sym} 240 -600 0 1 {name=l8 lab=VDD}
 T {summing plate to vcmi, early} 440 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 -600 0 0 {name=MSUMP l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 -630 0 1 {name=l9 lab=SP}
-C {lab_pin.sym} 420 -600 0 0 {name=l10 lab=P1E}
+C {lab_pin.sym} 420 -600 0 0 {name=l10 lab=SUMG}
 C {lab_pin.sym} 460 -570 0 1 {name=l11 lab=VCMI}
 C {lab_pin.sym} 460 -600 0 1 {name=l12 lab=VSS}
 T {input plate to vcm} 660 -700 0 0 0.3 0.3 {}
@@ -83,18 +83,18 @@ C {lab_pin.sym} 1780 -600 0 1 {name=l36 lab=VSS}
 T {x to out gate, long l} 1980 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -600 0 0 {name=MXONP l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2000 -630 0 1 {name=l37 lab=XP}
-C {lab_pin.sym} 1960 -600 0 0 {name=l38 lab=P1}
+C {lab_pin.sym} 1960 -600 0 0 {name=l38 lab=XOG}
 C {lab_pin.sym} 2000 -570 0 1 {name=l39 lab=OUTP}
 C {lab_pin.sym} 2000 -600 0 1 {name=l40 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -600 0 0 {name=MXOPP l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -630 0 1 {name=l41 lab=OUTP}
-C {lab_pin.sym} 2180 -600 0 0 {name=l42 lab=P1B}
+C {lab_pin.sym} 2180 -600 0 0 {name=l42 lab=XOGB}
 C {lab_pin.sym} 2220 -570 0 1 {name=l43 lab=XP}
 C {lab_pin.sym} 2220 -600 0 1 {name=l44 lab=VDD}
 T {cint to summing node, early} 2420 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2420 -600 0 0 {name=MINTP l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2440 -630 0 1 {name=l45 lab=IP}
-C {lab_pin.sym} 2400 -600 0 0 {name=l46 lab=P2E}
+C {lab_pin.sym} 2400 -600 0 0 {name=l46 lab=INTG}
 C {lab_pin.sym} 2440 -570 0 1 {name=l47 lab=SP}
 C {lab_pin.sym} 2440 -600 0 1 {name=l48 lab=VSS}
 T {reset across cint plates} 2640 -700 0 0 0.3 0.3 {}
@@ -122,12 +122,12 @@ C {lab_pin.sym} 1980 -290 0 1 {name=l81 lab=VSS}
 T {cint output plate to out in p2} 2860 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2860 -600 0 0 {name=MONNP l=0.5u w=36u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2880 -630 0 1 {name=l70 lab=JP}
-C {lab_pin.sym} 2840 -600 0 0 {name=l71 lab=P2}
+C {lab_pin.sym} 2840 -600 0 0 {name=l71 lab=ONG}
 C {lab_pin.sym} 2880 -570 0 1 {name=l72 lab=OUTP}
 C {lab_pin.sym} 2880 -600 0 1 {name=l73 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3080 -600 0 0 {name=MONPP l=0.5u w=36u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3100 -630 0 1 {name=l74 lab=OUTP}
-C {lab_pin.sym} 3060 -600 0 0 {name=l75 lab=P2B}
+C {lab_pin.sym} 3060 -600 0 0 {name=l75 lab=ONGB}
 C {lab_pin.sym} 3100 -570 0 1 {name=l76 lab=JP}
 C {lab_pin.sym} 3100 -600 0 1 {name=l77 lab=VDD}
 T {negative half} 0 -160 0 0 0.4 0.4 {}
@@ -145,7 +145,7 @@ C {lab_pin.sym} 240 0 0 1 {name=l108 lab=VDD}
 T {summing plate to vcmi, early} 440 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 0 0 0 {name=MSUMN l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 -30 0 1 {name=l109 lab=SN}
-C {lab_pin.sym} 420 0 0 0 {name=l110 lab=P1E}
+C {lab_pin.sym} 420 0 0 0 {name=l110 lab=SUMG}
 C {lab_pin.sym} 460 30 0 1 {name=l111 lab=VCMI}
 C {lab_pin.sym} 460 0 0 1 {name=l112 lab=VSS}
 T {input plate to vcm} 660 -100 0 0 0.3 0.3 {}
@@ -184,18 +184,18 @@ C {lab_pin.sym} 1780 0 0 1 {name=l136 lab=VSS}
 T {x to out gate, long l} 1980 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1980 0 0 0 {name=MXONN l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2000 -30 0 1 {name=l137 lab=XN}
-C {lab_pin.sym} 1960 0 0 0 {name=l138 lab=P1}
+C {lab_pin.sym} 1960 0 0 0 {name=l138 lab=XOG}
 C {lab_pin.sym} 2000 30 0 1 {name=l139 lab=OUTN}
 C {lab_pin.sym} 2000 0 0 1 {name=l140 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=MXOPN l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -30 0 1 {name=l141 lab=OUTN}
-C {lab_pin.sym} 2180 0 0 0 {name=l142 lab=P1B}
+C {lab_pin.sym} 2180 0 0 0 {name=l142 lab=XOGB}
 C {lab_pin.sym} 2220 30 0 1 {name=l143 lab=XN}
 C {lab_pin.sym} 2220 0 0 1 {name=l144 lab=VDD}
 T {cint to summing node, early} 2420 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2420 0 0 0 {name=MINTN l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2440 -30 0 1 {name=l145 lab=IN}
-C {lab_pin.sym} 2400 0 0 0 {name=l146 lab=P2E}
+C {lab_pin.sym} 2400 0 0 0 {name=l146 lab=INTG}
 C {lab_pin.sym} 2440 30 0 1 {name=l147 lab=SN}
 C {lab_pin.sym} 2440 0 0 1 {name=l148 lab=VSS}
 T {reset across cint plates} 2640 -100 0 0 0.3 0.3 {}
@@ -223,19 +223,19 @@ C {lab_pin.sym} 1980 310 0 1 {name=l181 lab=VSS}
 T {cint output plate to out in p2} 2860 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2860 0 0 0 {name=MONNN l=0.5u w=36u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2880 -30 0 1 {name=l170 lab=JN}
-C {lab_pin.sym} 2840 0 0 0 {name=l171 lab=P2}
+C {lab_pin.sym} 2840 0 0 0 {name=l171 lab=ONG}
 C {lab_pin.sym} 2880 30 0 1 {name=l172 lab=OUTN}
 C {lab_pin.sym} 2880 0 0 1 {name=l173 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3080 0 0 0 {name=MONPN l=0.5u w=36u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3100 -30 0 1 {name=l174 lab=OUTN}
-C {lab_pin.sym} 3060 0 0 0 {name=l175 lab=P2B}
+C {lab_pin.sym} 3060 0 0 0 {name=l175 lab=ONGB}
 C {lab_pin.sym} 3100 30 0 1 {name=l176 lab=JN}
 C {lab_pin.sym} 3100 0 0 1 {name=l177 lab=VDD}
 T {input tg, l = 0.5u for low vt at slow_cold,
 width for the 2.5 kohm cs path; no dc current} -20 -550 0 0 0.2 0.2 {}
 T {pmos half of the input tg, same size
 for the top of the input range; no dc current} 200 -550 0 0 0.2 0.2 {}
-T {s to vcmi on p1e, vgs = vdd - vcmi, short l;
+T {s to vcmi on sumg (p1e or rst), vgs = vdd - vcmi, short l;
 opens first, so its charge is signal-free; no dc current} 420 -550 0 0 0.2 0.2 {}
 T {cs input plate to vcm, carries the whole
 sampled charge, wide long-l nmos; no dc current} 640 -550 0 0 0.2 0.2 {}
@@ -249,7 +249,7 @@ T {dac pmos selected by d,
 as its series partner; no dc current} 1520 -550 0 0 0.2 0.2 {}
 T {cref plate to vcm in p2,
 long l for low vt at vcm; no dc current} 1740 -550 0 0 0.2 0.2 {}
-T {x-out tg in p1, under 5 kohm
+T {x-out tg in p1 and through rst, under 5 kohm
 so its pole stays above 35 mhz; no dc current} 1960 -550 0 0 0.2 0.2 {}
 T {pmos half of x-out for the top
 of the out range; no dc current} 2180 -550 0 0 0.2 0.2 {}
@@ -268,7 +268,7 @@ T {input tg, l = 0.5u for low vt at slow_cold,
 width for the 2.5 kohm cs path; no dc current} -20 50 0 0 0.2 0.2 {}
 T {pmos half of the input tg, same size
 for the top of the input range; no dc current} 200 50 0 0 0.2 0.2 {}
-T {s to vcmi on p1e, vgs = vdd - vcmi, short l;
+T {s to vcmi on sumg (p1e or rst), vgs = vdd - vcmi, short l;
 opens first, so its charge is signal-free; no dc current} 420 50 0 0 0.2 0.2 {}
 T {cs input plate to vcm, carries the whole
 sampled charge, wide long-l nmos; no dc current} 640 50 0 0 0.2 0.2 {}
@@ -282,7 +282,7 @@ T {dac pmos selected by d,
 as its series partner; no dc current} 1520 50 0 0 0.2 0.2 {}
 T {cref plate to vcm in p2,
 long l for low vt at vcm; no dc current} 1740 50 0 0 0.2 0.2 {}
-T {x-out tg in p1, under 5 kohm
+T {x-out tg in p1 and through rst, under 5 kohm
 so its pole stays above 35 mhz; no dc current} 1960 50 0 0 0.2 0.2 {}
 T {pmos half of x-out for the top
 of the out range; no dc current} 2180 50 0 0 0.2 0.2 {}
@@ -313,3 +313,142 @@ T {pair capacitor, 1 pf: holds the floating cint pair
 against the output switch's charge, so jp stays
 0.1 v clear of the rails at the w1 peak; on ip,
 not jp, so that ota1 does not carry it in p2} 1960 330 0 0 0.2 0.2 {}
+T {reset steering: while rst is high ota1 stays in its p1 unity-gain configuration and cint is
+cleared by mrst, while the phases and both cmfbs keep running} 0 600 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MG1A l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 670 0 1 {name=l301 lab=XON}
+C {lab_pin.sym} -20 700 0 0 {name=l302 lab=P1}
+C {lab_pin.sym} 20 730 0 1 {name=l303 lab=VSS}
+C {lab_pin.sym} 20 700 0 1 {name=l304 lab=VSS}
+T {xon = nor(p1, rst)} -40 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 700 0 0 {name=MG1B l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 670 0 1 {name=l305 lab=XON}
+C {lab_pin.sym} 200 700 0 0 {name=l306 lab=RST}
+C {lab_pin.sym} 240 730 0 1 {name=l307 lab=VSS}
+C {lab_pin.sym} 240 700 0 1 {name=l308 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 700 0 0 {name=MG1C l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 670 0 1 {name=l309 lab=VDD}
+C {lab_pin.sym} 420 700 0 0 {name=l310 lab=RST}
+C {lab_pin.sym} 460 730 0 1 {name=l311 lab=XOS}
+C {lab_pin.sym} 460 700 0 1 {name=l312 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 700 0 0 {name=MG1D l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 670 0 1 {name=l313 lab=XOS}
+C {lab_pin.sym} 640 700 0 0 {name=l314 lab=P1}
+C {lab_pin.sym} 680 730 0 1 {name=l315 lab=XON}
+C {lab_pin.sym} 680 700 0 1 {name=l316 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 700 0 0 {name=MG2A l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 670 0 1 {name=l317 lab=XOG}
+C {lab_pin.sym} 860 700 0 0 {name=l318 lab=XON}
+C {lab_pin.sym} 900 730 0 1 {name=l319 lab=VSS}
+C {lab_pin.sym} 900 700 0 1 {name=l320 lab=VSS}
+T {drivers as strong as the clock generator's, for the x-out gates} 840 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 700 0 0 {name=MG2B l=0.13u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 670 0 1 {name=l321 lab=VDD}
+C {lab_pin.sym} 1080 700 0 0 {name=l322 lab=XON}
+C {lab_pin.sym} 1120 730 0 1 {name=l323 lab=XOG}
+C {lab_pin.sym} 1120 700 0 1 {name=l324 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 700 0 0 {name=MG3A l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1340 670 0 1 {name=l325 lab=XOGB}
+C {lab_pin.sym} 1300 700 0 0 {name=l326 lab=XOG}
+C {lab_pin.sym} 1340 730 0 1 {name=l327 lab=VSS}
+C {lab_pin.sym} 1340 700 0 1 {name=l328 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 700 0 0 {name=MG3B l=0.13u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1560 670 0 1 {name=l329 lab=VDD}
+C {lab_pin.sym} 1520 700 0 0 {name=l330 lab=XOG}
+C {lab_pin.sym} 1560 730 0 1 {name=l331 lab=XOGB}
+C {lab_pin.sym} 1560 700 0 1 {name=l332 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MG4A l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 870 0 1 {name=l333 lab=SUMN}
+C {lab_pin.sym} -20 900 0 0 {name=l334 lab=P1E}
+C {lab_pin.sym} 20 930 0 1 {name=l335 lab=VSS}
+C {lab_pin.sym} 20 900 0 1 {name=l336 lab=VSS}
+T {sumn = nor(p1e, rst)} -40 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 900 0 0 {name=MG4B l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 870 0 1 {name=l337 lab=SUMN}
+C {lab_pin.sym} 200 900 0 0 {name=l338 lab=RST}
+C {lab_pin.sym} 240 930 0 1 {name=l339 lab=VSS}
+C {lab_pin.sym} 240 900 0 1 {name=l340 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 900 0 0 {name=MG4C l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 870 0 1 {name=l341 lab=VDD}
+C {lab_pin.sym} 420 900 0 0 {name=l342 lab=RST}
+C {lab_pin.sym} 460 930 0 1 {name=l343 lab=SUMS}
+C {lab_pin.sym} 460 900 0 1 {name=l344 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 900 0 0 {name=MG4D l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 870 0 1 {name=l345 lab=SUMS}
+C {lab_pin.sym} 640 900 0 0 {name=l346 lab=P1E}
+C {lab_pin.sym} 680 930 0 1 {name=l347 lab=SUMN}
+C {lab_pin.sym} 680 900 0 1 {name=l348 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 900 0 0 {name=MG5A l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 870 0 1 {name=l349 lab=SUMG}
+C {lab_pin.sym} 860 900 0 0 {name=l350 lab=SUMN}
+C {lab_pin.sym} 900 930 0 1 {name=l351 lab=VSS}
+C {lab_pin.sym} 900 900 0 1 {name=l352 lab=VSS}
+T {two summing switches only} 840 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 900 0 0 {name=MG5B l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 870 0 1 {name=l353 lab=VDD}
+C {lab_pin.sym} 1080 900 0 0 {name=l354 lab=SUMN}
+C {lab_pin.sym} 1120 930 0 1 {name=l355 lab=SUMG}
+C {lab_pin.sym} 1120 900 0 1 {name=l356 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MG6A l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 1 {name=l357 lab=INTG}
+C {lab_pin.sym} -20 1100 0 0 {name=l358 lab=P2EB}
+C {lab_pin.sym} 20 1130 0 1 {name=l359 lab=VSS}
+C {lab_pin.sym} 20 1100 0 1 {name=l360 lab=VSS}
+T {intg = nor(p2eb, rst): p2e while rst is low} -40 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 1100 0 0 {name=MG6B l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 1070 0 1 {name=l361 lab=INTG}
+C {lab_pin.sym} 200 1100 0 0 {name=l362 lab=RST}
+C {lab_pin.sym} 240 1130 0 1 {name=l363 lab=VSS}
+C {lab_pin.sym} 240 1100 0 1 {name=l364 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 1100 0 0 {name=MG6C l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 1070 0 1 {name=l365 lab=VDD}
+C {lab_pin.sym} 420 1100 0 0 {name=l366 lab=RST}
+C {lab_pin.sym} 460 1130 0 1 {name=l367 lab=INTS}
+C {lab_pin.sym} 460 1100 0 1 {name=l368 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 1100 0 0 {name=MG6D l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 1070 0 1 {name=l369 lab=INTS}
+C {lab_pin.sym} 640 1100 0 0 {name=l370 lab=P2EB}
+C {lab_pin.sym} 680 1130 0 1 {name=l371 lab=INTG}
+C {lab_pin.sym} 680 1100 0 1 {name=l372 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=MG7A l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 1 {name=l373 lab=ONN}
+C {lab_pin.sym} -20 1300 0 0 {name=l374 lab=P2B}
+C {lab_pin.sym} 20 1330 0 1 {name=l375 lab=VSS}
+C {lab_pin.sym} 20 1300 0 1 {name=l376 lab=VSS}
+T {onn = nor(p2b, rst): p2 while rst is low} -40 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 1300 0 0 {name=MG7B l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 1270 0 1 {name=l377 lab=ONN}
+C {lab_pin.sym} 200 1300 0 0 {name=l378 lab=RST}
+C {lab_pin.sym} 240 1330 0 1 {name=l379 lab=VSS}
+C {lab_pin.sym} 240 1300 0 1 {name=l380 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 1300 0 0 {name=MG7C l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 1270 0 1 {name=l381 lab=VDD}
+C {lab_pin.sym} 420 1300 0 0 {name=l382 lab=RST}
+C {lab_pin.sym} 460 1330 0 1 {name=l383 lab=ONS}
+C {lab_pin.sym} 460 1300 0 1 {name=l384 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 1300 0 0 {name=MG7D l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 1270 0 1 {name=l385 lab=ONS}
+C {lab_pin.sym} 640 1300 0 0 {name=l386 lab=P2B}
+C {lab_pin.sym} 680 1330 0 1 {name=l387 lab=ONN}
+C {lab_pin.sym} 680 1300 0 1 {name=l388 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 1300 0 0 {name=MG8A l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 1270 0 1 {name=l389 lab=ONGB}
+C {lab_pin.sym} 860 1300 0 0 {name=l390 lab=ONN}
+C {lab_pin.sym} 900 1330 0 1 {name=l391 lab=VSS}
+C {lab_pin.sym} 900 1300 0 1 {name=l392 lab=VSS}
+T {strong drivers for the j-out gates} 840 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1300 0 0 {name=MG8B l=0.13u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 1270 0 1 {name=l393 lab=VDD}
+C {lab_pin.sym} 1080 1300 0 0 {name=l394 lab=ONN}
+C {lab_pin.sym} 1120 1330 0 1 {name=l395 lab=ONGB}
+C {lab_pin.sym} 1120 1300 0 1 {name=l396 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 1300 0 0 {name=MG9A l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1340 1270 0 1 {name=l397 lab=ONG}
+C {lab_pin.sym} 1300 1300 0 0 {name=l398 lab=ONGB}
+C {lab_pin.sym} 1340 1330 0 1 {name=l399 lab=VSS}
+C {lab_pin.sym} 1340 1300 0 1 {name=l400 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 1300 0 0 {name=MG9B l=0.13u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1560 1270 0 1 {name=l401 lab=VDD}
+C {lab_pin.sym} 1520 1300 0 0 {name=l402 lab=ONGB}
+C {lab_pin.sym} 1560 1330 0 1 {name=l403 lab=ONG}
+C {lab_pin.sym} 1560 1300 0 1 {name=l404 lab=VDD}
