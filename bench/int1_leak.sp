@@ -7,7 +7,7 @@ first integrator held at its w1 peak: plate voltages and charge lost from cint
 .param nreset=4
 .param nhold=3
 .param vcm={vdd/2}
-.param vbuild=140m
+.param vbuild=125m
 .param vhold=-200m
 .param tswitch={(nreset+1.75)*tclk}
 .param tstop={(nreset+2+nhold)*tclk}
@@ -31,10 +31,9 @@ vrefn vrefns 0 {vcm-vref/2}
 rrefn vrefns vrefnb 50
 crefn vrefnb 0 100n
 
-* With D low every transfer adds x + 0.2 vref. Two samples at 140 mV build w1 to
-* 0.68 V, a little above the peak that OTA1's finite gain then leaks away,
-* and -200 mV adds nothing while w1 is held. The input steps in the P2 of
-* the second building clock, while the input plates sit at VCM.
+* With D low every transfer adds x + 0.2 vref. Two samples at 125 mV build w1 to
+* the 0.65 V peak, and -200 mV adds nothing while w1 is held. The input steps in
+* the P2 of the second building clock, while the input plates sit at VCM.
 vinp vinps 0 pwl(0 {vcm+vbuild/2} {tswitch} {vcm+vbuild/2} {tswitch+2n} {vcm+vhold/2})
 rinp vinps vinp 1k
 vinn vinns 0 pwl(0 {vcm-vbuild/2} {tswitch} {vcm-vbuild/2} {tswitch+2n} {vcm-vhold/2})
