@@ -38,9 +38,12 @@ proc pin_label {name x1 y1 x2 y2 index} {
     port_label $name metal3 $x1 $y1 $x2 $y2 $index
 }
 
-# folded cascode ota1 on the kit's generators: six device rows, each row one
-# stretch of instances whose guard rings overlap, wired by metal3 tracks over
-# the rows and metal4 links between them
+# two-stage ota1 on the kit's generators, mirrored about x = 0: the INP path
+# (FN, QN, GN, ZP, OUTP) on the left, the INN path on the right and the input
+# pair in common centroid across both. Device rows are stretches of instances
+# whose guard rings overlap, wired by metal3 tracks over the rows and metal4
+# links between them. The resistors stand in strips beside the rows, C1 and
+# C2 beyond them and C3 and C4 in a band above, with VDD between them.
 
 # metal3 track spans, painted last
 proc ota1_reach {key x} {
@@ -55,61 +58,10 @@ proc ota1_track_at {key y x} {
     global ota1_track
     if {![info exists ota1_track($key)]} {
         set ota1_track($key) [list $y $x $x]
+    } elseif {abs([lindex $ota1_track($key) 0] - $y) > 0.001} {
+        error "track $key asked for at $y and at [lindex $ota1_track($key) 0]"
     }
     ota1_reach $key $x
-}
-
-# one row: segments of {nf stripe-nets gate-nets}, an empty net list makes a
-# dummy tied to the ring; nets name a track as NET or NET.TAG, gates go to the
-# top or bottom gate track by gateside
-proc ota1_row {row type w l yc segments tracks gateside} {
-    global ota1_rowinfo ota1_count
-    set pitch [expr {$l + 0.38}]
-    set total 0.3
-    foreach seg $segments {
-        set total [expr {$total + [lindex $seg 0] * $pitch + 1.32 - 0.3}]
-    }
-    set left [expr {-$total / 2.0}]
-    set ota1_rowinfo($row) [list $yc $w $left [expr {-$left}]]
-    set x $left
-    set gy [expr {$w / 2.0 + 0.22}]
-    set index 0
-    foreach seg $segments {
-        lassign $seg nf stripes gates
-        set r [expr {$nf * $pitch / 2.0 + 0.66}]
-        set xc [expr {$x + $r}]
-        set x [expr {$xc + $r - 0.3}]
-        incr ota1_count
-        place_device sg13g2::$type ${row}${index}_$ota1_count $xc $yc w $w l $l nf $nf guard 1
-        incr index
-        set x0 [expr {$xc - $nf * $pitch / 2.0}]
-        if {$stripes eq ""} {
-            # dummy: stripes and gates shorted on metal2, tied to the outer ring side
-            set xring [expr {$xc < 0 ? $xc - $r + 0.12 : $xc + $r - 0.12}]
-            set ytie [expr {$yc + $w / 2.0 - 0.35}]
-            set xa [expr {min($xring, $x0 - 0.1)}]
-            set xb [expr {max($xring, $x0 + $nf * $pitch + 0.1)}]
-            paint_box metal2 $xa [expr {$yc + $w / 2.0 - 0.55}] $xb [expr {$yc + $w / 2.0 + 0.365}]
-            via 1 $xring $ytie 0.4
-            continue
-        }
-        for {set i 0} {$i <= $nf} {incr i} {
-            set key [lindex $stripes $i]
-            set xs [expr {$x0 + $i * $pitch}]
-            set ty [expr {$yc + [dict get $tracks $key]}]
-            via 2 $xs $ty
-            ota1_track_at $row:$key $ty $xs
-        }
-        for {set i 0} {$i < $nf} {incr i} {
-            set key [lindex $gates $i]
-            set xg [expr {$x0 + ($i + 0.5) * $pitch}]
-            foreach side [split [dict get $gateside $key] ""] {
-                set ty [expr {$side eq "T" ? $yc + $gy : $yc - $gy}]
-                via 2 $xg $ty
-                ota1_track_at $row:$key@$side $ty $xg
-            }
-        }
-    }
 }
 
 proc ota1_track_y {key} {
@@ -117,8 +69,128 @@ proc ota1_track_y {key} {
     return [lindex $ota1_track($key) 0]
 }
 
+# net of a track key ROW:NET.TAG@SIDE
+proc ota1_net {key} {
+    return [lindex [split [lindex [split $key :] 1] .@] 0]
+}
+
+# one row centred on xmid: segments of {type w l nf stripe-nets gate-nets},
+# an empty net list makes a dummy tied to its ring. Segments of one type and
+# width share their ring sides; others stand 0.5 um apart, their rings
+# bridged on metal1. Nets name a track as NET or NET.TAG, gates go to the top
+# or bottom gate track of their segment by gateside
+proc ota1_row {row yc segments tracks gateside {xmid 0}} {
+    global ota1_rowinfo ota1_count ota1_stripes
+    set steps {}
+    set total 0
+    set previous {}
+    foreach seg $segments {
+        lassign $seg type w l nf
+        set span [expr {$nf * ($l + 0.38) + 1.32}]
+        if {$previous eq ""} {
+            set step 0
+        } elseif {$previous eq [list $type $w]} {
+            set step -0.3
+        } else {
+            set step 0.5
+        }
+        lappend steps [list $span $step]
+        set total [expr {$total + $span + $step}]
+        set previous [list $type $w]
+    }
+    set left [expr {$xmid - $total / 2.0}]
+    set x $left
+    set index 0
+    foreach seg $segments item $steps {
+        lassign $seg type w l nf stripes gates
+        lassign $item span step
+        if {$step > 0} {
+            paint_box metal1 [expr {$x - 0.25}] [expr {$yc - 0.3}] [expr {$x + $step + 0.25}] [expr {$yc + 0.3}]
+        }
+        set x [expr {$x + $step}]
+        set pitch [expr {$l + 0.38}]
+        set r [expr {$span / 2.0}]
+        set xc [expr {$x + $r}]
+        set x [expr {$x + $span}]
+        incr ota1_count
+        place_device sg13g2::$type ${row}${index}_$ota1_count $xc $yc w $w l $l nf $nf guard 1
+        incr index
+        set x0 [expr {$xc - $nf * $pitch / 2.0}]
+        if {$stripes eq ""} {
+            # dummy: stripes and gates shorted on metal2, tied to the outer ring side
+            set xring [expr {$xc < $xmid ? $xc - $r + 0.12 : $xc + $r - 0.12}]
+            set ytie [expr {$yc + $w / 2.0 - 0.35}]
+            set xa [expr {min($xring, $x0 - 0.1)}]
+            set xb [expr {max($xring, $x0 + $nf * $pitch + 0.1)}]
+            paint_box metal2 $xa [expr {$yc + $w / 2.0 - 0.55}] $xb [expr {$yc + $w / 2.0 + 0.365}]
+            via 1 $xring $ytie 0.4
+            for {set i 0} {$i < $nf} {incr i} {
+                ota1_gate_pads [expr {$x0 + ($i + 0.5) * $pitch}] $yc $w
+            }
+            continue
+        }
+        if {[llength $stripes] != $nf + 1 || [llength $gates] != $nf} {
+            error "row $row: segment of $nf fingers with [llength $stripes] stripes and [llength $gates] gates"
+        }
+        for {set i 0} {$i <= $nf} {incr i} {
+            set key [lindex $stripes $i]
+            set xs [expr {$x0 + $i * $pitch}]
+            set ty [expr {$yc + [dict get $tracks $key]}]
+            via 2 $xs $ty
+            ota1_track_at $row:$key $ty $xs
+            lappend ota1_stripes($row:[lindex [split $key .] 0]) $xs
+        }
+        set gy [expr {$w / 2.0 + 0.22}]
+        for {set i 0} {$i < $nf} {incr i} {
+            set key [lindex $gates $i]
+            set xg [expr {$x0 + ($i + 0.5) * $pitch}]
+            ota1_gate_pads $xg $yc $w
+            foreach side [split [dict get $gateside $key] ""] {
+                set ty [expr {$side eq "T" ? $yc + $gy : $yc - $gy}]
+                via 2 $xg $ty
+                ota1_track_at $row:$key@$side $ty $xg
+            }
+        }
+    }
+    set ota1_rowinfo($row) [list $yc $left $x]
+}
+
+# the generator's gate pads (0.28 x 0.29 um at l = 0.5 um) are under the
+# metal2 minimum area, so both are lengthened away from the channel
+proc ota1_gate_pads {x yc w} {
+    foreach side {1 -1} {
+        paint_box metal2 [expr {$x - 0.14}] [expr {$yc + $side * ($w / 2.0 + 0.075)}] \
+            [expr {$x + 0.14}] [expr {$yc + $side * ($w / 2.0 + 0.665)}]
+    }
+}
+
+# stripe positions of a net in a row, left to right
+proc ota1_xs {row net} {
+    global ota1_stripes
+    return [lsort -real $ota1_stripes($row:$net)]
+}
+
+# the left half of a row from its right half: order reversed, nets renamed
+proc ota1_mirror {segments names} {
+    set result {}
+    foreach seg [lreverse $segments] {
+        lassign $seg type w l nf stripes gates
+        set new {}
+        foreach list [list $stripes $gates] {
+            set renamed {}
+            foreach net [lreverse $list] {
+                lappend renamed [expr {[dict exists $names $net] ? [dict get $names $net] : $net}]
+            }
+            lappend new $renamed
+        }
+        lappend result [list $type $w $l $nf {*}$new]
+    }
+    return $result
+}
+
 # metal4 link at x between tracks, given as row:key
 proc ota1_link {x keys {width 0.3}} {
+    global ota1_links
     set ys {}
     foreach key $keys {
         set y [ota1_track_y $key]
@@ -126,103 +198,200 @@ proc ota1_link {x keys {width 0.3}} {
         ota1_reach $key $x
         via 3 $x $y
     }
-    set h [expr {$width / 2.0}]
-    paint_box metal4 [expr {$x - $h}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] \
-        [expr {$x + $h}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+    ota1_wire $x $y1 $y2 $width [ota1_net [lindex $keys 0]]
+}
+
+# metal4 line, checked against the others
+proc ota1_wire {x y1 y2 width net} {
+    global ota1_links
+    set h [expr {max($width, 0.3) / 2.0}]
+    foreach other $ota1_links {
+        lassign $other ox oy1 oy2 oh onet
+        if {$onet ne $net && abs($x - $ox) < $h + $oh + 0.22 && $y1 < $oy2 + 0.22 && $oy1 < $y2 + 0.22} {
+            error "metal4 of $net at $x ($y1 to $y2) meets $onet at $ox ($oy1 to $oy2)"
+        }
+    }
+    lappend ota1_links [list $x $y1 $y2 $h $net]
+    paint_box metal4 [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+# ring side of a row taken up to a track of its supply
+proc ota1_tap {row side key offset} {
+    global ota1_rowinfo ota1_track
+    lassign $ota1_rowinfo($row) yc left right
+    set xring [expr {$side < 0 ? $left + 0.12 : $right - 0.12}]
+    if {[info exists ota1_track($row:$key)]} {
+        set y [ota1_track_y $row:$key]
+    } else {
+        set y [expr {$yc + $offset}]
+    }
+    ota1_track_at $row:$key $y $xring
+    # narrow pads on the ring's own metal1, clear of a device's last stripe
+    foreach layer {metal1 metal2} {
+        paint_box $layer [expr {$xring - 0.15}] [expr {$y - 0.25}] [expr {$xring + 0.15}] [expr {$y + 0.25}]
+    }
+    paint_box via1 [expr {$xring - 0.1}] [expr {$y - 0.1}] [expr {$xring + 0.1}] [expr {$y + 0.1}]
+    paint_box via2 [expr {$xring - 0.1}] [expr {$y - 0.1}] [expr {$xring + 0.1}] [expr {$y + 0.1}]
+    return $y
 }
 
 # rail of a row from its outer ring sides out to the bars at +-xbar
 proc ota1_rail {row keys offset xbar} {
-    global ota1_rowinfo ota1_track
-    lassign $ota1_rowinfo($row) yc w left right
     foreach key $keys sign {-1 1} {
-        set xring [expr {$sign * ($right - 0.12)}]
-        if {[info exists ota1_track($row:$key)]} {
-            set y [ota1_track_y $row:$key]
-        } else {
-            set y [expr {$yc + $offset}]
-        }
-        ota1_track_at $row:$key $y $xring
+        set y [ota1_tap $row $sign $key $offset]
         ota1_reach $row:$key [expr {$sign * $xbar}]
-        via 1 $xring $y 0.4
-        via 2 $xring $y 0.4
         via 3 [expr {$sign * $xbar}] $y
     }
 }
 
+# metal1 contact of a resistor end up to a metal3 pad, or to metal4
+proc ota1_res_end {x y {top 3}} {
+    paint_box metal1 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$y + 0.25}]
+    for {set level 1} {$level < $top} {incr level} {
+        via $level $x $y 0.4
+    }
+}
+
+# straight resistor segments centred on x y, without guard ring or bar
+# contacts; EXTBlock (and nSD for rhigh), which Magic leaves out, go on the
+# list for the marker cell. Returns each segment's x, bottom and top contact.
+proc ota1_res {type name l nx x y} {
+    global ota1_marks
+    place_device sg13g2::$type $name $x $y w 0.5 l $l nx $nx bar 0 guard 0 vias 0
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    set grown [list [expr {$x1 - 0.18}] [expr {$y1 - 0.18}] [expr {$x2 + 0.18}] [expr {$y2 + 0.18}]]
+    lappend ota1_marks [list 111 0 {*}$grown]
+    if {$type eq "rhigh"} {
+        lappend ota1_marks [list 7 0 {*}$grown]
+    }
+    set ends {}
+    for {set k 0} {$k < $nx} {incr k} {
+        lappend ends [list [expr {$x1 + 0.25 + 0.98 * $k}] [expr {$y1 + 0.15}] [expr {$y2 - 0.15}]]
+    }
+    return $ends
+}
+
+# metal1 jumper between two resistor ends at one height
+proc ota1_jumper {xa xb y} {
+    paint_box metal1 [expr {min($xa, $xb) - 0.2}] [expr {$y - 0.25}] [expr {max($xa, $xb) + 0.2}] [expr {$y + 0.25}]
+}
+
+# mim capacitor centred on x y; the generator stops at 30 um, the kit's rules at 75
+proc ota1_cap {name size x y} {
+    place_device sg13g2::cap_cmim $name $x $y w $size l $size wmax 60 lmax 60
+}
+
+# top plate taken out on a topmetal1 strap from the plate centre (xc, yc) to
+# a via stack down to metal4 at (x, y); the strap runs in x or in y
+proc ota1_top_plate {xc yc x y} {
+    if {$y == $yc} {
+        paint_box metal6 [expr {$x + ($x < $xc ? -0.8 : 0.8)}] [expr {$y - 1.0}] $xc [expr {$y + 1.0}]
+    } else {
+        paint_box metal6 [expr {$x - 1.0}] [expr {$y + ($y < $yc ? -0.8 : 0.8)}] [expr {$x + 1.0}] $yc
+    }
+    paint_box metal5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    paint_box via5 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    via 4 $x $y
+}
+
+# bottom plate taken out on a metal5 tab from the plate edge at (xe, ye) to
+# a via down to metal4 at (x, y), in x or in y
+proc ota1_bottom_plate {xe ye x y} {
+    if {$y == $ye} {
+        paint_box metal5 [expr {min($x, $xe) - 0.4}] [expr {$y - 0.4}] [expr {max($x, $xe) + 0.4}] [expr {$y + 0.4}]
+    } else {
+        paint_box metal5 [expr {$x - 0.4}] [expr {min($y, $ye) - 0.4}] [expr {$x + 0.4}] [expr {max($y, $ye) + 0.4}]
+    }
+    via 4 $x $y 0.4
+}
+
+# GDS records for the marker cell
+proc ota1_gds_record {type data} {
+    return [binary format SS [expr {[string length $data] + 4}] $type]$data
+}
+
+# the layers that Magic does not write around the resistors, as a GDS cell
+# of rectangles {layer datatype x1 y1 x2 y2}, read back read-only
+proc ota1_write_marks {file name rects} {
+    set stamp [binary format S12 {126 1 1 0 0 0 126 1 1 0 0 0}]
+    set out [ota1_gds_record 0x0002 [binary format S 600]]
+    append out [ota1_gds_record 0x0102 $stamp] [ota1_gds_record 0x0206 $name]
+    # 1 nm database unit in um and in metres
+    append out [ota1_gds_record 0x0305 [binary format H16H16 3e4189374bc6a7f0 3944b82fa09b5a54]]
+    append out [ota1_gds_record 0x0502 $stamp] [ota1_gds_record 0x0606 $name]
+    foreach rect $rects {
+        lassign $rect layer datatype x1 y1 x2 y2
+        set xy {}
+        foreach {x y} [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {
+            lappend xy [expr {round($x * 1000)}] [expr {round($y * 1000)}]
+        }
+        append out [ota1_gds_record 0x0800 ""] [ota1_gds_record 0x0D02 [binary format S $layer]]
+        append out [ota1_gds_record 0x0E02 [binary format S $datatype]]
+        append out [ota1_gds_record 0x1003 [binary format I10 $xy]] [ota1_gds_record 0x1100 ""]
+    }
+    append out [ota1_gds_record 0x0700 ""] [ota1_gds_record 0x0400 ""]
+    set handle [open $file wb]
+    puts -nonewline $handle $out
+    close $handle
+}
+
+# metal3 tracks that would touch another net's
+proc ota1_check_tracks {} {
+    global ota1_track
+    set keys [array names ota1_track]
+    foreach a $keys {
+        lassign $ota1_track($a) ya xa1 xa2
+        foreach b $keys {
+            if {[string compare $a $b] >= 0 || [ota1_net $a] eq [ota1_net $b]} continue
+            lassign $ota1_track($b) yb xb1 xb2
+            if {abs($ya - $yb) < 0.52 && $xa1 < $xb2 + 0.52 && $xb1 < $xa2 + 0.52} {
+                error "metal3 of $a ($xa1 to $xa2 at $ya) meets $b ($xb1 to $xb2 at $yb)"
+            }
+        }
+    }
+}
+
 proc draw_ota1 {} {
-    global ota1_track ota1_rowinfo ota1_count
+    global ota1_track ota1_rowinfo ota1_count ota1_stripes ota1_links ota1_marks
     array unset ota1_track
     array unset ota1_rowinfo
+    array unset ota1_stripes
+    set ota1_links {}
+    set ota1_marks {}
     set ota1_count 0
     cellname create ota1
     load ota1
     snap internal
     units microns
 
-    # row positions, bottom to top: tail, input pair, top sources, pmos
-    # cascodes, nmos cascodes with boosters, sinks
-    set yF 0
-    set yE 12.48
-    set yD 25.96
-    set yC 35.44
-    set yB 43.92
-    set yA 53.4
-
-    # sinks m10/m11: one lone finger at each end and pairs b a b a ...
-    set stripes {BP}
-    for {set k 0} {$k < 12} {incr k} {
-        lappend stripes VSS [expr {$k % 2 ? "BP" : "BN"}]
-    }
-    lappend stripes VSS BN
-    set gates [lrepeat 26 CMC]
-    ota1_row A sg13_lv_nmos 8 2 $yA [list {2 {} {}} [list 26 $stripes $gates] {2 {} {}}] \
-        {BP 2.4 VSS 0 BN -2.4} {CMC T}
-
-    # nmos cascodes m8/m9 (a b b a ... mirror with exchange), boosters m12/m13 at the ends
-    set groups {A1 B2 A2 B2 A2 B2 A2 B2 A2 B2 A2 B2 A2 B1}
-    set segments [list {2 {} {}} {2 {VSS.L GP.L VSS.L} {BP BP}}]
-    foreach group $groups {
-        set nf [string index $group 1]
-        if {[string index $group 0] eq "A"} {
-            set s [lrange {BP OUTP BP} 0 $nf]
-            set g [lrepeat $nf GP]
-        } else {
-            set s [lrange {BN OUTN BN} 0 $nf]
-            set g [lrepeat $nf GN]
+    # rows, bottom to top: tail, input pair, top sources, pmos cascodes,
+    # nmos cascodes with the common-mode pairs, sinks, drivers, output sinks;
+    # 2 um between rings
+    set halves {F 4 E 5 D 6.5 C 5 B 2 A 4 P 6 H1 5 H2 5}
+    set y 0
+    set previous 0
+    foreach {row half} $halves {
+        if {$row ne "F"} {
+            set y [expr {$y + $previous + 0.74 + 2.0 + $half + 0.74}]
         }
-        lappend segments [list $nf $s $g]
+        set yrow($row) $y
+        set previous $half
     }
-    lappend segments {2 {VSS.R GN.R VSS.R} {BN BN}} {2 {} {}}
-    ota1_row B sg13_lv_nmos 4 2 $yB $segments \
-        {OUTP 1.5 BP 0.9 GP.L 0.3 VSS.L -0.3 VSS.R 0.3 GN.R -0.3 BN -0.9 OUTN -1.5} \
-        {GP T GN B BP B BN T}
 
-    # pmos cascodes m6/m7, same pattern
-    set segments [list {2 {} {}}]
-    foreach group $groups {
-        set nf [string index $group 1]
-        if {[string index $group 0] eq "A"} {
-            set s [lrange {FP OUTP FP} 0 $nf]
-        } else {
-            set s [lrange {FN OUTN FN} 0 $nf]
-        }
-        lappend segments [list $nf $s [lrepeat $nf VBPC]]
-    }
-    lappend segments {2 {} {}}
-    # vbpc on both gate tracks, so that outp and outn see the same neighbour
-    ota1_row C sg13_lv_pmos 4 1 $yC $segments \
-        {OUTP 1.5 FP 0.9 FN -0.9 OUTN -1.5} {VBPC TB}
+    set n8 {sg13_lv_nmos 8 2}
+    set n10 {sg13_lv_nmos 10 2}
 
-    # top sources m4/m5 in pairs, boosters m14/m15 at the ends
-    set pattern ABABABBABABABABAABABAB
-    set stripes {VDD GP}
-    foreach unit [split $pattern ""] {
-        lappend stripes VDD [expr {$unit eq "A" ? "FP" : "FN"}]
+    # tail m3
+    set stripes {VSS}
+    for {set k 0} {$k < 6} {incr k} {
+        lappend stripes TAIL VSS
     }
-    lappend stripes VDD GN VDD
-    ota1_row D sg13_lv_pmos 8 2 $yD [list {2 {} {}} [list 48 $stripes [lrepeat 48 VBP]] {2 {} {}}] \
-        {FP 2.4 GP 1.2 VDD 0 GN -1.2 FN -2.4} {VBP T}
+    ota1_row F $yrow(F) [list [list {*}$n8 2 {} {}] [list {*}$n8 12 $stripes [lrepeat 12 VBN]] [list {*}$n8 2 {} {}]] \
+        {TAIL 2.4 VSS 0} {VBN B}
 
     # input pair m1/m2, abba abba in pairs around a shared tail
     set stripes {TAIL}
@@ -232,90 +401,299 @@ proc draw_ota1 {} {
         set gate [expr {$unit eq "A" ? "INP" : "INN"}]
         lappend gates $gate $gate
     }
-    ota1_row E sg13_lv_nmos 10 2 $yE [list {2 {} {}} [list 16 $stripes $gates] {2 {} {}}] \
+    ota1_row E $yrow(E) [list [list {*}$n10 2 {} {}] [list {*}$n10 16 $stripes $gates] [list {*}$n10 2 {} {}]] \
         {FN 3.0 VSS 1.5 TAIL 0 FP -3.0} {INP T INN B}
 
-    # tail m3
-    set stripes {VSS}
-    for {set k 0} {$k < 9} {incr k} {
-        lappend stripes TAIL VSS
+    # top sources m4/m5 on top, with the top diode m27 and its twin m28 outside
+    set stripes {VDD}
+    for {set k 0} {$k < 5} {incr k} {
+        lappend stripes FP VDD
     }
-    ota1_row F sg13_lv_nmos 8 2 $yF [list {2 {} {}} [list 18 $stripes [lrepeat 18 VBN]] {2 {} {}}] \
-        {TAIL 2.4 VSS 0} {VBN B}
+    set m4 [list sg13_lv_pmos 11 0.5 10 $stripes [lrepeat 10 TOP]]
+    set dummy {sg13_lv_pmos 11 0.5 2 {} {}}
+    set m27 {sg13_lv_pmos 13 0.5 1 {TOP VDD} {TOP.D}}
+    set left [concat [ota1_mirror [list $m27] {TOP TOPD TOP.D TOPD.D}] [ota1_mirror [list $dummy] {}] \
+        [ota1_mirror [list $m4] {FP FN}]]
+    ota1_row D $yrow(D) [concat $left [list $m4 $dummy $m27]] \
+        {FP 2.4 FN 2.4 VDD 0 TOP -2.4 TOPD -2.4} {TOP T TOP.D T TOPD.D T}
 
-    # links between and within rows
-    ota1_link -8 {A:BP B:BP}
-    ota1_link 8 {A:BN B:BN}
-    ota1_link -39.18 {B:BP B:BP@B}
-    ota1_link 39.18 {B:BN B:BN@T}
-    ota1_link -41.56 {D:GP B:GP.L B:GP@T}
-    ota1_link 41.56 {D:GN B:GN.R B:GN@B}
-    ota1_link -14 {C:OUTP B:OUTP}
-    ota1_link 14 {C:OUTN B:OUTN}
-    ota1_link -20 {E:FP D:FP C:FP}
-    ota1_link 20 {E:FN D:FN C:FN}
-    ota1_link -4 {F:TAIL E:TAIL}
-    ota1_link 4 {F:TAIL E:TAIL}
+    # pmos cascodes m6/m7, with the level-shift sources m16/m17 outside
+    set right [list {sg13_lv_pmos 10 0.5 4 {FP QP FP QP FP} {CASC CASC CASC CASC}} \
+        {sg13_lv_pmos 10 0.5 2 {} {}} {sg13_lv_pmos 8 2 1 {GP VDD} {VBP}}]
+    ota1_row C $yrow(C) [concat [ota1_mirror $right {FP FN QP QN GP GN}] $right] \
+        {FP 2.4 FN 2.4 VDD 0 QP -2.4 QN -2.4 GP -1.2 GN -1.2} {CASC B VBP T}
 
-    # supply bars and rails
-    set xvss 65.86
-    set xvdd 64.46
-    set xedge 69.5
-    set ybottom -9.0
-    set ytop 62.2
-    ota1_rail A {VSS VSS} 0 $xvss
-    ota1_rail B {VSS.L VSS.R} 0 $xvss
-    ota1_rail C {VDD.L VDD.R} 0 $xvdd
-    ota1_rail D {VDD VDD} 0 $xvdd
-    ota1_rail E {VSS.L VSS.R} 1.5 $xvss
-    ota1_rail F {VSS VSS} 0 $xvss
+    # nmos cascodes m8/m9 around the gref cascode m19, and the common-mode
+    # pairs m21/m22 and m23/m24 outside, each pair one device of two fingers
+    set right [list {sg13_lv_nmos 4 2 5 {BP QP BP QP BP QP} {VBNC VBNC VBNC VBNC VBNC}} \
+        {sg13_lv_nmos 4 1 2 {TOP SENA TOPD} {GREF GP}} {sg13_lv_nmos 4 1 1 {} {}}]
+    set centre {{sg13_lv_nmos 4 2 1 {GREF REFC} {VBNC}}}
+    ota1_row B $yrow(B) [concat [ota1_mirror $right {BP BN QP QN SENA SENB GP GN}] $centre $right] \
+        {QP 1.5 QN 1.5 BP 0.9 BN 0.9 SENA 0.3 SENB 0.3 REFC 0.3 GREF -0.3 TOP -0.9 TOPD -1.5} \
+        {VBNC T GP T GN T GREF B}
+
+    # sinks m10/m11 around m20, with the pair tails m25/m26 outside
+    set right [list [list {*}$n8 5 {VSS BP VSS BP VSS BP} [lrepeat 5 VBN]] [list {*}$n8 1 {SENA VSS} {VBN}] \
+        [list {*}$n8 2 {} {}]]
+    set centre [list [list {*}$n8 1 {REFC VSS} {VBN}]]
+    ota1_row A $yrow(A) [concat [ota1_mirror $right {BP BN SENA SENB}] $centre $right] \
+        {BP 2.4 BN 2.4 VSS 0 SENA -2.4 SENB -2.4 REFC -1.2} {VBN B}
+
+    # drivers m12/m13 around the gref diode m18, with m29/m30 outside
+    set stripes {VDD}
+    for {set k 0} {$k < 8} {incr k} {
+        lappend stripes OUTN VDD
+    }
+    set right [list [list sg13_lv_pmos 12 0.5 16 $stripes [lrepeat 16 GP]] {sg13_lv_pmos 12 0.5 1 {VDD VBCM} {GP}} \
+        {sg13_lv_pmos 12 0.5 2 {} {}}]
+    set centre {{sg13_lv_pmos 12 0.5 2 {VDD GREF VDD} {GREF GREF}}}
+    ota1_row P $yrow(P) [concat [ota1_mirror $right {OUTN OUTP GP GN}] $centre $right] \
+        {OUTP 1.2 OUTN -1.2 VDD 0 VBCM 2.4 GREF -2.4} {GN B GP B GREF B}
+
+    # output sinks m14/m15, 8 and 7 fingers in two rows
+    foreach row {H1 H2} nf {8 7} side {T B} {
+        set stripes {}
+        for {set k 0} {$k <= $nf} {incr k} {
+            lappend stripes [expr {$k % 2 ? "OUTN" : "VSS"}]
+        }
+        set right [list [list {*}$n10 $nf $stripes [lrepeat $nf CMC]] [list {*}$n10 2 {} {}]]
+        ota1_row $row $yrow($row) [concat [ota1_mirror $right {OUTN OUTP}] $right] \
+            {OUTP 2.4 OUTN 2.4 VSS 0} [list CMC $side]
+    }
+
+    # links between and within rows, mirrored where the halves have twins
     foreach sign {-1 1} {
-        set x [expr {$sign * $xvss}]
-        paint_box metal4 [expr {$x - 0.4}] $ybottom [expr {$x + 0.4}] [expr {[ota1_track_y A:VSS] + 0.4}]
-        set x [expr {$sign * $xvdd}]
-        paint_box metal4 [expr {$x - 0.4}] [expr {[ota1_track_y D:VDD] - 0.4}] [expr {$x + 0.4}] $ytop
+        set p [expr {$sign > 0 ? "P" : "N"}]
+        ota1_link [expr {$sign * 7.14}] {F:TAIL E:TAIL}
+        ota1_link [expr {$sign * 4.03}] [list E:F$p D:F$p C:F$p]
+        ota1_link [expr {$sign * 3.15}] [list C:Q$p B:Q$p]
+        ota1_link [expr {$sign * 6.97}] [list B:B$p A:B$p]
+        ota1_link [expr {$sign * 15.13}] [list B:SEN[expr {$sign > 0 ? "A" : "B"}] A:SEN[expr {$sign > 0 ? "A" : "B"}]]
+        set o [expr {$sign > 0 ? "OUTN" : "OUTP"}]
+        ota1_link [expr {$sign * 7.65}] [list P:$o H1:$o H2:$o]
+        ota1_link [expr {$sign * 4.08}] {H1:CMC@T H2:CMC@B}
     }
+    ota1_link 13.91 {D:TOP D:TOP@T D:TOP.D@T B:TOP}
+    ota1_link -13.91 {D:TOPD D:TOPD.D@T B:TOPD}
+    ota1_link 0 {P:GREF P:GREF@B B:GREF B:GREF@B}
+    ota1_link 1.19 {B:REFC A:REFC}
+
+    # supply bars and the strips beside the rows: qp to r1 and c1, gp up to
+    # c1 and c4, r4 from outn to zn; the left strip mirrors it
+    set xblock 0
+    foreach row [array names ota1_rowinfo] {
+        lassign $ota1_rowinfo($row) yc left right
+        set xblock [expr {max($xblock, -$left, $right)}]
+    }
+    set xvss [expr {$xblock + 1.3}]
+    set xvdd [expr {$xvss + 1.4}]
+    set xq [expr {$xvdd + 1.2}]
+    set xr1 [expr {$xq + 0.85}]
+    set xg [expr {$xr1 + 2.96}]
+    set xr4 [expr {$xg + 1.6}]
+    set xc1 [expr {$xr4 + 1.3}]
+    set xedge [expr {$xc1 + 27.2}]
+    set ybottom -8.0
+    set yband [expr {$yrow(H2) + 5.74 + 1.6}]
+    set ytop [expr {$yband + 56.2}]
+    set yc1 48.0
+    set xc4 30.1
+    set yc4 [expr {$yband + 28.1}]
+
+    set yvddline [expr {10.0 + (18.5 + 0.56) / 2.0 + 1.3}]
+    foreach sign {-1 1} {
+        ota1_wire [expr {$sign * $xvss}] $ybottom [expr {$yrow(H2) + 0.4}] 0.8 VSS
+        ota1_wire [expr {$sign * $xvdd}] [expr {$yvddline - 0.4}] [expr {$yrow(P) + 0.4}] 0.8 VDD
+    }
+    ota1_rail F {VSS VSS} 0 $xvss
+    ota1_rail E {VSS.L VSS.R} 1.5 $xvss
+    ota1_rail D {VDD VDD} 0 $xvdd
+    ota1_rail C {VDD VDD} 0 $xvdd
+    ota1_rail B {VSS.L VSS.R} 0 $xvss
+    ota1_rail A {VSS VSS} 0 $xvss
+    ota1_rail P {VDD VDD} 0 $xvdd
+    ota1_rail H1 {VSS VSS} 0 $xvss
+    ota1_rail H2 {VSS VSS} 0 $xvss
+
+    foreach sign {-1 1} name {2 1} c4 {3 4} r4 {3 4} {
+        set p [expr {$sign > 0 ? "P" : "N"}]
+        set z [expr {$sign > 0 ? "ZN" : "ZP"}]
+        set out [expr {$sign > 0 ? "OUTN" : "OUTP"}]
+        set g [expr {$sign * $xg}]
+        set q [expr {$sign * $xq}]
+
+        # r1: three 50 um segments in series, qp at the bottom, gp at the top
+        set ends [ota1_res rppd R$name 50 3 [expr {$sign * ($xr1 + 0.98)}] 69.28]
+        if {$sign < 0} {set ends [lreverse $ends]}
+        lassign [lindex $ends 0] x1 yb yt
+        lassign [lindex $ends 1] x2
+        lassign [lindex $ends 2] x3
+        ota1_jumper $x1 $x2 $yt
+        ota1_jumper $x2 $x3 $yb
+        ota1_res_end $x1 $yb
+        ota1_track_at R$name:Q$p $yb $x1
+        ota1_res_end $x3 $yt
+        ota1_track_at R$name:G$p $yt $x3
+
+        # row tracks out to the strip
+        ota1_reach B:Q$p $q
+        ota1_link $q [list R$name:Q$p B:Q$p]
+        ota1_reach C:G$p $g
+        ota1_reach B:G$p@T $g
+        ota1_reach P:G$p@B $g
+        ota1_link $g [list C:G$p B:G$p@T P:G$p@B R$name:G$p]
+        ota1_wire $g [ota1_track_y R$name:G$p] [expr {$yband - 1.3}] 0.3 G$p
+
+        # c1/c2 beside the strip: bottom plate to qp, top plate to gp
+        set xc [expr {$sign * ($xc1 + 13.6)}]
+        ota1_cap C$name 26 $xc $yc1
+        ota1_bottom_plate [expr {$sign * $xc1}] 50.5 $q 50.5
+        ota1_top_plate $xc 47.0 $g 47.0
+
+        # r4/r3 from the output to the compensation node, and c4/c3 above
+        set x4 [expr {$sign * $xr4}]
+        set yout [expr {$yrow(H1) + 2.4}]
+        set ends [ota1_res rppd R$r4 10 1 $x4 [expr {$yout + 5.28}]]
+        lassign [lindex $ends 0] x4 yb yt
+        ota1_res_end $x4 $yb
+        ota1_reach H1:$out $x4
+        ota1_res_end $x4 $yt 4
+        ota1_wire $x4 [expr {$yt - 0.2}] [expr {$yband - 0.8}] 0.3 $z
+        ota1_cap C$c4 55 [expr {$sign * $xc4}] $yc4
+        ota1_bottom_plate $x4 $yband $x4 [expr {$yband - 0.8}]
+        ota1_top_plate [expr {$sign * $xc4}] $yc4 $g [expr {$yband - 1.3}]
+    }
+
+    # vbcm diode m31 beside the right strip on the drivers' vbcm track
+    set xz [expr {$xc1 + 8.0}]
+    set yk [ota1_track_y P:VBCM]
+    ota1_row K $yk {{sg13_lv_nmos 9 2 3 {VBCM VSS VBCM VSS} {VBCM.G VBCM.G VBCM.G}}} {VBCM 0 VSS 2.4} {VBCM.G B} $xz
+    ota1_reach P:VBCM [lindex [ota1_xs K VBCM] 0]
+    ota1_link [lindex [ota1_xs K VBCM] 1] {K:VBCM K:VBCM.G@B}
+    ota1_tap K -1 VSS 2.4
+    ota1_reach K:VSS $xvss
+    via 3 $xvss [ota1_track_y K:VSS]
+
+    # casc: the rhigh divider r5-r9 (ten 18.5 um segments, vdd at the left
+    # top, vss at the right top), the cascode replica m32 on its tap and m33
+    set x0 [expr {$xc1 + 3.0}]
+    set ends [ota1_res rhigh R5 18.5 10 [expr {$xc1 + 12.0}] 10.0]
+    set xs {}
+    foreach end $ends {
+        lassign $end x yb yt
+        lappend xs $x
+    }
+    foreach {a b} {0 1 2 3 4 5 6 7 8 9} {
+        ota1_jumper [lindex $xs $a] [lindex $xs $b] $yb
+    }
+    foreach {a b} {1 2 3 4 5 6 7 8} {
+        ota1_jumper [lindex $xs $a] [lindex $xs $b] $yt
+    }
+    foreach k {0 9} net {VDD VSS} rise {1.3 2.3} {
+        set x [lindex $xs $k]
+        paint_box metal1 [expr {$x - 0.2}] $yt [expr {$x + 0.2}] [expr {$yt + $rise + 0.25}]
+        ota1_res_end $x [expr {$yt + $rise}]
+        ota1_track_at Z:$net [expr {$yt + $rise}] $x
+    }
+    set x [lindex $xs 1]
+    paint_box metal1 [expr {$x - 0.2}] $yt [expr {$x + 0.2}] [expr {$yt + 0.95}]
+    ota1_res_end $x [expr {$yt + 0.7}]
+    ota1_track_at Z:TAP [expr {$yt + 0.7}] $x
+
+    ota1_row M32 [expr {$yt + 0.7}] {{sg13_lv_pmos 1.2 0.5 1 {CASC TAP} {CASC.G}}} {CASC 0 TAP 0} {CASC.G B} $x0
+    ota1_reach M32:TAP $x
+    ota1_tap M32 1 VDD 0.6
+    ota1_reach M32:VDD $xvdd
+    ota1_reach Z:VDD $xvdd
+    via 3 $xvdd [ota1_track_y Z:VDD]
+    ota1_reach Z:VSS $xvss
+    via 3 $xvss [ota1_track_y Z:VSS]
+
+    ota1_row M33 10.0 {{sg13_lv_nmos 1 2 1 {CASC VSS} {VBN}}} {CASC 0 VSS 0} {VBN B} $x0
+    ota1_tap M33 -1 VSS.L 0
+    ota1_tap M33 1 VSS 0
+    ota1_reach M33:VSS.L $xvss
+    via 3 $xvss 10.0
+    set xcasc [lindex [ota1_xs M33 CASC] 0]
+    ota1_track_at Z:CASC 12.0 $xq
+    ota1_link $xcasc {M33:CASC Z:CASC M32:CASC.G@B M32:CASC}
+    ota1_reach C:CASC@B $xq
+    ota1_link $xq {Z:CASC C:CASC@B}
+    ota1_reach F:VBN@B $x0
+    ota1_link $x0 {F:VBN@B M33:VBN@B}
+
+    # vdd up between c3 and c4
+    ota1_reach P:VDD 0
+    via 3 0 $yrow(P) 0.6
+    ota1_wire 0 [expr {$yrow(P) - 0.3}] $ytop 0.8 VDD
 
     # bias ports down to the bottom edge
-    set ypad [expr {$ybottom + 0.3}]
-    foreach {x keys} {-34 D:VBP@T -31 {C:VBPC@T C:VBPC@B} -28 F:VBN@B} {
-        ota1_link $x $keys
-        set y [ota1_track_y [lindex $keys 0]]
-        paint_box metal4 [expr {$x - 0.15}] $ybottom [expr {$x + 0.15}] $y
-        via 3 $x $ypad 0.6
+    foreach {name x key} {VBP -9.0 C:VBP@T VBN -12.5 A:VBN@B VBNC -10.5 B:VBNC@T} {
+        set y [ota1_track_y $key]
+        ota1_reach $key $x
+        via 3 $x $y
+        if {$name eq "VBN"} {
+            ota1_reach F:VBN@B $x
+            via 3 $x [ota1_track_y F:VBN@B]
+        }
+        ota1_wire $x $ybottom [expr {$y + 0.15}] 0.3 $name
+        via 3 $x [expr {$ybottom + 0.3}] 0.6
+        set pad($name) $x
     }
-    via 3 [expr {-$xvss}] $ypad 0.6
-    paint_box metal3 27.7 $ybottom 28.3 [expr {$ybottom + 0.6}]
-    via 3 [expr {-$xvdd}] [expr {$ytop - 0.3}] 0.6
+    via 3 [expr {-$xvss}] [expr {$ybottom + 0.3}] 0.6
 
     # signal ports out to the left and right edges
-    foreach key {E:INP@T E:INN@B B:OUTP B:OUTN} {
+    set xr [lindex [ota1_xs P OUTN] end]
+    foreach key {E:INP@T E:INN@B P:OUTP P:OUTN} {
         ota1_reach $key [expr {0.15 - $xedge}]
     }
-    ota1_reach A:CMC@T [expr {$xedge - 0.15}]
+    ota1_reach P:OUTP $xr
+    ota1_reach P:OUTN $xr
+    ota1_reach H1:CMC@T [expr {$xedge - 0.15}]
+    ota1_reach K:VBCM [expr {$xedge - 0.15}]
 
+    ota1_check_tracks
     foreach key [array names ota1_track] {
         lassign $ota1_track($key) y x1 x2
         paint_box metal3 [expr {$x1 - 0.15}] [expr {$y - 0.15}] [expr {$x2 + 0.15}] [expr {$y + 0.15}]
+        # a track of one via is under the metal3 minimum area
+        if {$x2 - $x1 < 0.2} {
+            paint_box metal3 [expr {$x1 - 0.15}] [expr {$y - 0.25}] [expr {$x2 + 0.15}] [expr {$y + 0.25}]
+        }
     }
 
     set xl [expr {-$xedge}]
     set index 1
-    foreach {name key} {INP E:INP@T INN E:INN@B OUTP B:OUTP OUTN B:OUTN} {
+    foreach {name key} {INP E:INP@T INN E:INN@B OUTP P:OUTP OUTN P:OUTN} {
         set y [ota1_track_y $key]
         port_label $name metal3 $xl [expr {$y - 0.15}] [expr {$xl + 0.3}] [expr {$y + 0.15}] $index
         incr index
     }
-    set y [ota1_track_y A:CMC@T]
-    port_label CMC metal3 [expr {$xedge - 0.3}] [expr {$y - 0.15}] $xedge [expr {$y + 0.15}] 5
-    set index 6
-    foreach {name x} {VBP -34 VBPC -31 VBN -28 VBNC 28} {
+    foreach {name key} {CMC H1:CMC@T VBCM K:VBCM} {
+        set y [ota1_track_y $key]
+        port_label $name metal3 [expr {$xedge - 0.3}] [expr {$y - 0.15}] $xedge [expr {$y + 0.15}] $index
+        incr index
+    }
+    foreach name {VBP VBN VBNC} {
+        set x $pad($name)
         port_label $name metal3 [expr {$x - 0.3}] $ybottom [expr {$x + 0.3}] [expr {$ybottom + 0.6}] $index
         incr index
     }
-    port_label VDD metal3 [expr {-$xvdd - 0.3}] [expr {$ytop - 0.6}] [expr {0.3 - $xvdd}] $ytop 10
+    via 3 0 [expr {$ytop - 0.3}] 0.6
+    port_label VDD metal3 -0.3 [expr {$ytop - 0.6}] 0.3 $ytop 10
     port_label VSS metal3 [expr {-$xvss - 0.3}] $ybottom [expr {0.3 - $xvss}] [expr {$ybottom + 0.6}] 11
+
+    # marker cell for the resistors' EXTBlock and nSD, read back read-only so
+    # that Magic copies it into every GDS it writes
+    set file [file normalize ota1_marks.gds]
+    ota1_write_marks $file ota1_marks $ota1_marks
+    gds readonly true
+    gds read $file
+    load ota1
+    box values 0um 0um 0um 0um
+    getcell ota1_marks
     select clear
+    return [list [expr {2 * $xedge}] [expr {$ytop - $ybottom}]]
 }
 
 # switched-capacitor cmfb: a switch row for each half with its metal3 tracks,
@@ -1052,7 +1430,7 @@ proc draw_int1 {} {
     foreach name {VINP VINN VREFP VREFN VCM VCMI XP XN OUTP OUTN P1 P1B P1E P1EB P2 P2B P2E P2EB D DB RST VDD VSS} {
         set sw($name) [int1_pin int1_sw $name]
     }
-    foreach name {INP INN OUTP OUTN CMC VBP VBPC VBN VBNC VDD VSS} {
+    foreach name {INP INN OUTP OUTN CMC VBCM VBP VBN VBNC VDD VSS} {
         set ota($name) [int1_pin ota1 $name]
     }
     foreach name {OUTP OUTN CMC VCM VBCM P1 P1B P2 P2B VDD VSS} {
@@ -1114,13 +1492,16 @@ proc draw_int1 {} {
     int1_route 0.4 [list [list $xc $yc] [list [expr {$gap - 0.5}] $yc] [list [expr {$gap - 0.5}] $outn_y] [list $track(OUTN) $outn_y]] 3 4
     int1_route 0.4 [list $ota(CMC) $cm(CMC)]
 
-    # buses above the array: the shared phases, vcm, vbn to the cmfb, and vdd
+    # vbcm from ota1's right edge up past the cmfb to its reference pin
+    set vbcm_x [expr {$gap + 2.2}]
+
+    # buses above the array: the shared phases, vcm, vbcm to the cmfb, and vdd
     set bus(P1) [expr {$top + 4.0}]
     set bus(P1B) [expr {$top + 6.0}]
     set bus(P2) [expr {$top + 8.0}]
     set bus(P2B) [expr {$top + 10.0}]
     set bus(VCM) [expr {$top + 12.0}]
-    set bus(VBN) [expr {$top + 14.0}]
+    set bus(VBCM) [expr {$top + 14.0}]
     set vdd_y [expr {$top + 19.0}]
     set vss_y [expr {$bottom - 19.0}]
     foreach net {P1 P1B P2 P2B} {
@@ -1131,10 +1512,9 @@ proc draw_int1 {} {
     lassign $sw(VCM) xs ys
     lassign $cm(VCM) xc yc
     int1_route 0.3 [list [list $xs $ys] [list [expr {$left + 6.0}] $ys] [list [expr {$left + 6.0}] $bus(VCM)] [list $xc $bus(VCM)] [list $xc $yc]] 3 4
-    lassign $ota(VBN) xo yo
+    lassign $ota(VBCM) xo yo
     lassign $cm(VBCM) xc yc
-    set below [expr {$bottom - 8.0}]
-    int1_route 0.3 [list [list $xo $yo] [list $xo $below] [list [expr {$right - 3.0}] $below] [list [expr {$right - 3.0}] $bus(VBN)] [list $xc $bus(VBN)] [list $xc $yc]] 3 4
+    int1_route 0.3 [list [list $xo $yo] [list $vbcm_x $yo] [list $vbcm_x $bus(VBCM)] [list $xc $bus(VBCM)] [list $xc $yc]] 3 4
 
     # supply rails
     paint_box metal3 $left [expr {$vdd_y - 1.0}] $right [expr {$vdd_y + 1.0}]
@@ -1153,7 +1533,7 @@ proc draw_int1 {} {
     foreach name {VINP VINN VREFP VREFN VCM VCMI OUTP OUTN P1 P1B P1E P1EB P2 P2B P2E P2EB D DB RST} {
         int1_port $name [incr index] {*}$sw($name)
     }
-    foreach name {VBP VBPC VBN VBNC} {
+    foreach name {VBP VBN VBNC} {
         int1_port $name [incr index] {*}$ota($name)
     }
     int1_port VDD [incr index] [expr {$left + 1.0}] $vdd_y
