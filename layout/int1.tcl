@@ -190,7 +190,6 @@ proc ota1_mirror {segments names} {
 
 # metal4 link at x between tracks, given as row:key
 proc ota1_link {x keys {width 0.3}} {
-    global ota1_links
     set ys {}
     foreach key $keys {
         set y [ota1_track_y $key]
@@ -497,10 +496,12 @@ proc draw_ota1 {} {
     set yband [expr {$yrow(H2) + 5.74 + 1.6}]
     set ytop [expr {$yband + 56.2}]
     set yc1 48.0
+    set yq 44.0
     set xc4 30.1
     set yc4 [expr {$yband + 28.1}]
 
-    set yvddline [expr {10.0 + (18.5 + 0.56) / 2.0 + 1.3}]
+    set ydivider 10.0
+    set yvddline [expr {$ydivider + (18.5 + 0.56) / 2.0 + 1.3}]
     foreach sign {-1 1} {
         ota1_wire [expr {$sign * $xvss}] $ybottom [expr {$yrow(H2) + 0.4}] 0.8 VSS
         ota1_wire [expr {$sign * $xvdd}] [expr {$yvddline - 0.4}] [expr {$yrow(P) + 0.4}] 0.8 VDD
@@ -523,7 +524,7 @@ proc draw_ota1 {} {
         set q [expr {$sign * $xq}]
 
         # r1: three 50 um segments in series, qp at the bottom, gp at the top
-        set ends [ota1_res rppd R$name 50 3 [expr {$sign * ($xr1 + 0.98)}] 69.28]
+        set ends [ota1_res rppd R$name 50 3 [expr {$sign * ($xr1 + 0.98)}] [expr {$yq + (50 + 0.56) / 2.0}]]
         if {$sign < 0} {set ends [lreverse $ends]}
         lassign [lindex $ends 0] x1 yb yt
         lassign [lindex $ends 1] x2
@@ -553,7 +554,7 @@ proc draw_ota1 {} {
         # r4/r3 from the output to the compensation node, and c4/c3 above
         set x4 [expr {$sign * $xr4}]
         set yout [expr {$yrow(H1) + 2.4}]
-        set ends [ota1_res rppd R$r4 10 1 $x4 [expr {$yout + 5.28}]]
+        set ends [ota1_res rppd R$r4 10 1 $x4 [expr {$yout + (10 + 0.56) / 2.0}]]
         lassign [lindex $ends 0] x4 yb yt
         ota1_res_end $x4 $yb
         ota1_reach H1:$out $x4
@@ -565,19 +566,18 @@ proc draw_ota1 {} {
     }
 
     # vbcm diode m31 beside the right strip on the drivers' vbcm track
-    set xz [expr {$xc1 + 8.0}]
-    set yk [ota1_track_y P:VBCM]
-    ota1_row K $yk {{sg13_lv_nmos 9 2 3 {VBCM VSS VBCM VSS} {VBCM.G VBCM.G VBCM.G}}} {VBCM 0 VSS 2.4} {VBCM.G B} $xz
-    ota1_reach P:VBCM [lindex [ota1_xs K VBCM] 0]
-    ota1_link [lindex [ota1_xs K VBCM] 1] {K:VBCM K:VBCM.G@B}
-    ota1_tap K -1 VSS 2.4
-    ota1_reach K:VSS $xvss
-    via 3 $xvss [ota1_track_y K:VSS]
+    ota1_row M31 [ota1_track_y P:VBCM] {{sg13_lv_nmos 9 2 3 {VBCM VSS VBCM VSS} {VBCM.G VBCM.G VBCM.G}}} \
+        {VBCM 0 VSS 2.4} {VBCM.G B} [expr {$xc1 + 8.0}]
+    ota1_reach P:VBCM [lindex [ota1_xs M31 VBCM] 0]
+    ota1_link [lindex [ota1_xs M31 VBCM] 1] {M31:VBCM M31:VBCM.G@B}
+    ota1_tap M31 -1 VSS 2.4
+    ota1_reach M31:VSS $xvss
+    via 3 $xvss [ota1_track_y M31:VSS]
 
     # casc: the rhigh divider r5-r9 (ten 18.5 um segments, vdd at the left
     # top, vss at the right top), the cascode replica m32 on its tap and m33
     set x0 [expr {$xc1 + 3.0}]
-    set ends [ota1_res rhigh R5 18.5 10 [expr {$xc1 + 12.0}] 10.0]
+    set ends [ota1_res rhigh R5 18.5 10 [expr {$xc1 + 12.0}] $ydivider]
     set xs {}
     foreach end $ends {
         lassign $end x yb yt
@@ -593,21 +593,21 @@ proc draw_ota1 {} {
         set x [lindex $xs $k]
         paint_box metal1 [expr {$x - 0.2}] $yt [expr {$x + 0.2}] [expr {$yt + $rise + 0.25}]
         ota1_res_end $x [expr {$yt + $rise}]
-        ota1_track_at Z:$net [expr {$yt + $rise}] $x
+        ota1_track_at BIAS:$net [expr {$yt + $rise}] $x
     }
     set x [lindex $xs 1]
     paint_box metal1 [expr {$x - 0.2}] $yt [expr {$x + 0.2}] [expr {$yt + 0.95}]
     ota1_res_end $x [expr {$yt + 0.7}]
-    ota1_track_at Z:TAP [expr {$yt + 0.7}] $x
+    ota1_track_at BIAS:TAP [expr {$yt + 0.7}] $x
 
     ota1_row M32 [expr {$yt + 0.7}] {{sg13_lv_pmos 1.2 0.5 1 {CASC TAP} {CASC.G}}} {CASC 0 TAP 0} {CASC.G B} $x0
     ota1_reach M32:TAP $x
     ota1_tap M32 1 VDD 0.6
     ota1_reach M32:VDD $xvdd
-    ota1_reach Z:VDD $xvdd
-    via 3 $xvdd [ota1_track_y Z:VDD]
-    ota1_reach Z:VSS $xvss
-    via 3 $xvss [ota1_track_y Z:VSS]
+    ota1_reach BIAS:VDD $xvdd
+    via 3 $xvdd [ota1_track_y BIAS:VDD]
+    ota1_reach BIAS:VSS $xvss
+    via 3 $xvss [ota1_track_y BIAS:VSS]
 
     ota1_row M33 10.0 {{sg13_lv_nmos 1 2 1 {CASC VSS} {VBN}}} {CASC 0 VSS 0} {VBN B} $x0
     ota1_tap M33 -1 VSS.L 0
@@ -615,10 +615,10 @@ proc draw_ota1 {} {
     ota1_reach M33:VSS.L $xvss
     via 3 $xvss 10.0
     set xcasc [lindex [ota1_xs M33 CASC] 0]
-    ota1_track_at Z:CASC 12.0 $xq
-    ota1_link $xcasc {M33:CASC Z:CASC M32:CASC.G@B M32:CASC}
+    ota1_track_at BIAS:CASC 12.0 $xq
+    ota1_link $xcasc {M33:CASC BIAS:CASC M32:CASC.G@B M32:CASC}
     ota1_reach C:CASC@B $xq
-    ota1_link $xq {Z:CASC C:CASC@B}
+    ota1_link $xq {BIAS:CASC C:CASC@B}
     ota1_reach F:VBN@B $x0
     ota1_link $x0 {F:VBN@B M33:VBN@B}
 
@@ -650,7 +650,7 @@ proc draw_ota1 {} {
     ota1_reach P:OUTP $xr
     ota1_reach P:OUTN $xr
     ota1_reach H1:CMC@T [expr {$xedge - 0.15}]
-    ota1_reach K:VBCM [expr {$xedge - 0.15}]
+    ota1_reach M31:VBCM [expr {$xedge - 0.15}]
 
     ota1_check_tracks
     foreach key [array names ota1_track] {
@@ -669,7 +669,7 @@ proc draw_ota1 {} {
         port_label $name metal3 $xl [expr {$y - 0.15}] [expr {$xl + 0.3}] [expr {$y + 0.15}] $index
         incr index
     }
-    foreach {name key} {CMC H1:CMC@T VBCM K:VBCM} {
+    foreach {name key} {CMC H1:CMC@T VBCM M31:VBCM} {
         set y [ota1_track_y $key]
         port_label $name metal3 [expr {$xedge - 0.3}] [expr {$y - 0.15}] $xedge [expr {$y + 0.15}] $index
         incr index

@@ -136,3 +136,18 @@ def test_command_writes_the_merged_netlist(tmp_path):
     output = tmp_path / 'merged.spice'
     assert mf.main([str(source), str(output)]) == 0
     assert len(devices(output.read_text())) == 1
+
+
+def test_resistor_segments_and_capacitors_pass_through():
+    text = HEAD + ('X1 A n1 VSS rppd l=50u w=0.5u\n'
+                   'X2 n1 B VSS rppd l=50u w=0.5u\n'
+                   'X3 A B VSS rhigh l=18.5u w=0.5u\n'
+                   'X4 A B cap_cmim l=55u w=55u\n'
+                   'X5 A G B VSS sg13_lv_nmos w=4u l=2u\n'
+                   'X6 B G A VSS sg13_lv_nmos w=4u l=2u\n'
+                   'Rfloat0 n2 0 1e15\n') + TAIL
+    merged, counts = mf.merge(text)
+    for line in ('X1 A n1 VSS rppd l=50u w=0.5u', 'X2 n1 B VSS rppd l=50u w=0.5u',
+                 'X3 A B VSS rhigh l=18.5u w=0.5u', 'X4 A B cap_cmim l=55u w=55u', 'Rfloat0 n2 0 1e15'):
+        assert line in merged.splitlines()
+    assert counts == dict(devices=2, merged=1, dropped=0)
