@@ -524,7 +524,11 @@ fingers and the summed junction areas. It drops transistors with drain, gate and
 one net and capacitor units with both plates on one net. Every wiring capacitor is
 kept. signoff/papsd2.toml names the results as the leaves' extraction, and signoff
 matches each against the schematic before a bench runs. ota1 goes from 188 transistors
-to 15, int1_sw from 52 to 30 (and 34 dummy capacitor units), cmfb stays at 12.
+to 15, int1_sw from 52 to 30 (and 34 dummy capacitor units), cmfb stays at 12. The
+two-stage ota1 goes from 193 transistors to its schematic's 33, with 34 shorted dummies
+dropped. Resistors and MIM capacitors pass through unchanged, so R1 and R2 are simulated
+as their three drawn 50 um segments and R5 to R9 as ten 18.5 um segments, each segment
+with its own contact ends. LVS merges the segments in series.
 
 Against Magic's own netlist (``signoff sim`` of 2026-12-25, extracted leaves): ota1_ac at
 typ reads the same gain (66.90 dB) and gbw_mhz 7.676 against 7.661; mod at typ gives the
@@ -621,3 +625,54 @@ the 32 clocks. int1_offset reads 0.14 mV at typ, so this is not a plain offset, 
 extracted int1_sw shows no direct coupling from D or DB to S or X. The cause is not
 located. In the same deck LAT shows a 0.83 V runt about 0.3 ns wide where RST falls with
 CLK at 4 clocks; D did not change at typ, and no other corner was looked at.
+
+MIM capacitors larger than the generator allows
+-----------------------------------------------
+Cause: the kit's Magic generator for cap_cmim stops at 30 um a side, and C3 and C4 are
+55 x 55 um. Parallel units can't stand in for them, because the kit's LVS setup compares
+the summed area and the summed perimeter of parallel MIM capacitors, each within 1%, and
+units that keep the area have a longer perimeter.
+Fix: layout/int1.tcl raises the generator's own wmax and lmax to 60 um. The kit's DRC
+deck allows up to 5625 um2 a device (MIM.g).
+
+Resistor layers that Magic does not write
+-----------------------------------------
+Cause: Magic writes rppd and rhigh without EXTBlock (111/0) and rhigh without nSD (7/0),
+so KLayout's deck would see neither resistor as drawn (Rppd.d, Rhi.b, Rhi.e).
+Fix: the script collects each resistor's poly grown by 0.18 um, writes those rectangles
+as EXTBlock, and as nSD for rhigh, into a small GDS cell, and reads it back read-only into
+ota1, so Magic copies it into every GDS that it writes, the one that signoff checks
+included. The resistors are drawn without guard rings, and around the rhigh divider the
+nSD rectangle is the one that Magic's pSD rule gives there (Rhi.b requires them identical).
+
+Gate pads at 0.5 um length
+--------------------------
+Cause: at l = 0.5 um the generator's gate contacts leave metal2 pads of 0.28 x 0.29 um,
+under the metal2 minimum area (M2.d, 146 pads in the drivers, top sources and PMOS
+cascodes of the two-stage ota1).
+Fix: every gate pad of ota1 is lengthened to 0.28 x 0.59 um away from the channel, as in
+int1_sw.
+
+Ring taps beside a device's last stripe
+---------------------------------------
+Cause: where a row of ota1 ends in a working device rather than a dummy (M16/M17,
+M27/M28, M33), the device's last stripe lies 0.54 um from the ring side, and the 0.4 um
+pads of the tap's via stack came 0.19 um from the stripe's own via pad (M2.b, M3.b).
+Narrower metal2 pads alone left via1 without its metal1 enclosure on the ring (V1.c,
+V1.c1), and a tap 0.8 um above the centre of the small M32 came 0.11 um from its ring's
+top side (M1.b).
+Fix: the taps use pads 0.3 um wide and 0.5 um tall on metal1 and metal2, and M32's tap and
+the divider's VDD line sit 0.2 um lower.
+
+Tracks of one via
+-----------------
+Cause: a metal3 track that only joins a stripe or a gate to a link at the same place is a
+0.3 um square, under the metal3 minimum area (M3.d, 8 places in ota1).
+Fix: such tracks are drawn 0.5 um tall.
+
+Bias source left off its supply
+-------------------------------
+Cause: the first LVS of the two-stage ota1 counted 31 nets against 30. M33's ring was
+tapped on the side away from its source, and the source stripe's track reached nothing.
+Fix: both ring sides of M33 are tapped, the second one on the source stripe's track.
+
