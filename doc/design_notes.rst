@@ -646,8 +646,89 @@ at rest, because the sinks' drains stay where the boosters put them and the top 
 keep their own VDSAT of about 0.17 V. The output branches need about half of that
 VDSAT on each of the four devices (lower current density), and the NMOS cascodes a gate
 drive that lets the sinks' drains sit near 0.12 V, which the one-transistor booster,
-whose threshold sets that node, cannot give. That is a redesign of OTA1 and its drawing,
-not made yet; the sndr row is open until it is.
+whose threshold sets that node, cannot give.
+Fix: OTA1 is two-stage (next notes and the sizing section at the end). At slow_hot
+ota1_ac now reads 84.0 dB at rest, 83.8 dB at 0.3 V and 82.8 dB at 0.6 V differential
+output, and the model bench 77.4 dB SNDR (schematic, ``signoff sim signoff/papsd2.toml
+ota1_ac model --corner slow_hot --schematic`` of 2026-12-25).
+
+Driver gate too close to VDD for the first stage's PMOS stack
+-------------------------------------------------------------
+Cause: the first stage's outputs sit at the PMOS drivers' gate level, VDD less the
+drivers' VSG. A driver sized for a VDSAT near 0.14 V at slow_hot (so that it keeps 0.1 V
+at 0.3 V above VCM on 1.08 V) runs in weak inversion, and at fast_hot its VSG is only
+0.30 to 0.33 V. The top source and the folded cascode above QP need two weak-inversion
+VDSATs (0.125 V each at 85 C) plus 50 mV each, 0.35 V. Device tables over L = 0.3 to 4 um
+(a scratch deck at each corner) gave the same VSG at equal VDSAT for every length, and the
+bias's current rises only 1.6 times from slow_hot to fast_hot, where 2.7 times was needed.
+An NMOS driver is worse, at 0.1 to 0.2 V of VGS at fast_hot.
+Fix: the driver gates GP and GN sit one resistor drop above QP and QN (R1 and R2, 75 kOhm
+of rppd fed by one VBP unit each). The drop is a bias current times an rppd resistor, so
+it grows with temperature and on the fast process (0.10 V at slow_cold, 0.16 V at
+slow_hot, 0.21 V at fast_hot), which is where the stack needs it, while slow_cold, where
+QP has the least room below it, gets the least. The PMOS cascodes' gate CASC is a cascode
+replica hung from a tap at one fifth of VDD, so the top sources keep 0.19 to 0.21 VDD at
+every corner.
+
+Pole of the level-shift resistor in the P1 loop
+-----------------------------------------------
+Cause: R1 and R2 lie between the first stage's high-impedance outputs and the Miller node,
+and with the 0.15 pF on QP they put a pole near the P1 crossover. With R1 at 75 kOhm the
+P1 margin fell from 66.3 to 63.4 deg at fast_hot (ota1_loop, schematic).
+Fix: C1 and C2, 1 pF across R1 and R2, which leave a doublet of a few per cent well below
+the crossover. P1 then read 79.8 deg at fast_hot with the same compensation, and
+int1_settle did not slow down.
+
+Output common mode set by mismatched mirrors
+---------------------------------------------
+Cause: the switched-capacitor CMFB settles with OUT's common mode off VCM by CMC less
+its reference. With the reference on VBN the output sinks at CMC had to carry the drivers'
+current at a density set by VBN's diode, 0.3 uA/um, which left them a VDSAT of 0.147 V at
+slow_hot, and sinks wide enough for the swing put CMC 20 to 40 mV below VBN. A split
+sink, part on VBN and part on CMC, latched the output low in ota1_ac at every corner:
+with the driver weak the fixed part held OUT at 0.03 V, the input common mode followed it
+through the feedback, and the tail starved.
+Fix: every sink is on CMC, and OTA1 hands the CMFB its own reference VBCM, the gate of a
+sink replica (M31) under one driver finger on each gate (M29, M30). The replica runs at
+a lower VDS than the sinks, which carry more at the same gate, so M31 is 3 of the sinks'
+15 fingers rather than 1.9. The common-mode error in ota1_ac is then +1, +2, +3 and -1 mV
+at typ, slow_cold, slow_hot and fast_hot (schematic), and the cmfb bench reads 0.2 to
+2.4 mV.
+
+First-stage common-mode loop off its reference
+----------------------------------------------
+Cause: the two pairs that compare GP and GN with GREF had their sensing drains on VDD and
+their reference drains on the diode TOP, 0.4 V lower. With the NMOS output resistance of
+this process the sensing side carried 30% more at equal gate voltage, so GP settled
+19 mV from GREF and the drivers drew 1.6 times their design current.
+Fix: the sensing drains go to TOPD, a twin of the diode TOP, so both sides see one VDS.
+The replica's current source M20 has a cascode (M19), because at GREF it would carry 30%
+more than a unit. GP and GN then sit 1 to 12 mV from GREF over the four corners.
+
+Reset held in the clock generator
+---------------------------------
+Cause: during RST the phases run and MRST shorts CINT, so in P2 OTA1 drives the summing
+node through MON, MRST and MINT, about 1.5 kOhm into 16 pF. A park of ota1_loop there read
+39 to 59 deg (slow_cold to fast_hot), where the Miller output pole sees the whole load.
+Holding the P1 phases in the clock generator while RST is high (CLK through a NOR with
+RST) fixed OTA1's configuration but stopped both switched-capacitor CMFBs, which refresh
+in P2. From the transient operating point int1's output common mode then sat at 0.023 V
+at fast_hot in int1_leak and 0.42 to 0.74 V at the slow corners in int1_settle, and after
+RST each refresh removed only a quarter of the error, so the first transfers came out
+compressed.
+Fix: the clock generator runs during RST as before, and int1_sw steers its own switches:
+the X-OUT gates and the summing switches close on P1 or RST, CINT's switches to S and to
+OUT on P2 and not RST. OTA1 stays in its P1 unity-gain configuration while CINT is
+cleared, and both CMFBs keep refreshing. int2 and the comparator see the same phases as
+before.
+
+Hold level of int1_leak
+-----------------------
+Cause: the bench built w1 with two samples at 140 mV to 0.68 V, on the grounds that the
+old OTA1's finite gain leaked it down to the 0.65 V that its rows name. The two-stage
+OTA1 holds 0.687 V, and the leak through the floating pair's off switches rises steeply
+with w1 (0.127 mV a clock at 0.687 V, 0.092 mV at 0.656 V, fast_hot, schematic).
+Fix: two samples at 125 mV build w1 to 0.65 V.
 
 Icarus and the testbenches
 --------------------------
