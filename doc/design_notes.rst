@@ -830,3 +830,71 @@ Cause: the first LVS of the two-stage ota1 counted 31 nets against 30. M33's rin
 tapped on the side away from its source, and the source stripe's track reached nothing.
 Fix: both ring sides of M33 are tapped, the second one on the source stripe's track.
 
+
+OTA1 two-stage sizing
+---------------------
+This section gives the sizing of the two-stage OTA1 on paper and what the benches then
+printed. Bench figures are from ``signoff sim signoff/papsd2.toml BENCH --corner
+typ,slow_cold,slow_hot,fast_hot --schematic`` of 2026-12-25 (schematic leaves); the
+extracted figures are in the README's results table.
+
+Currents at typ, written down before the drawing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - branch
+     - current
+   * - input pair (M1, M2), from the tail M3
+     - 2 x 15 uA
+   * - top sources M4, M5 (input plus fold)
+     - 2 x 25 uA
+   * - folded cascodes M6, M7 and sinks M10, M11 (fold plus level shift)
+     - 2 x 10 uA and 2 x 12.5 uA
+   * - level-shift sources M16, M17
+     - 2 x 2.5 uA
+   * - drivers M12, M13 and sinks M14, M15
+     - 2 x 24 uA
+   * - common-mode pairs M21-M26 and replica M18-M20
+     - 5.7 uA and 3.2 uA
+   * - VBCM replica M29-M31 and CASC divider R5-R9 with M32, M33
+     - 3.1 uA and 2.7 uA
+   * - OTA1 in all
+     - 118 uA, against 125 uA in the plan
+
+Swing at 1.08 V and slow_hot. OUT swings 0.3 V per side about VCM = 0.54 V, so at the
+peak each output device has 0.24 V. The driver runs at 0.13 uA/um (VDSAT 0.136 V) and
+the sink at 0.16 uA/um on L = 2 um; ota1_ac reads 104.3 and 107 mV above VDSAT there
+(row ota1_output_margin, at least 100 mV). The first stage swings only w1 over the output
+stage's gain, under 30 mV. VDD less QP is the driver's VSG (0.35 V) plus the level shift
+(0.16 V): the top source gets 0.21 V (73 mV above VDSAT), the folded cascode the rest.
+QP sits at 0.52 V, which leaves the NMOS cascode and sink 96 and 124 mV.
+
+Stage interface at fast_hot. The driver's VSG falls to 0.27 V and the level shift rises to
+0.21 V, so the PMOS stack above QP has 0.48 V: the top source keeps 130 mV above VDSAT
+and the cascode 110 mV (stage_margin_mv 113.7 mV; stage_cm_v 0.79 V). At slow_cold the
+other side is the tight one: QP at 0.53 V leaves the NMOS stack 150 mV (stage_nmos_margin_mv).
+
+Compensation. C3 and C4 are 4.6 pF Miller capacitors from each driver gate to its output
+through R3 and R4 (5 kOhm). gm1 / CC gives 11.1 MHz at typ and 8.3 MHz at slow_hot
+(ota1_ac's gbw_mhz with 9 pF on the outputs). In P2 (beta near 0.4) the loop crosses at
+3.2 to 6.3 MHz with 88 to 97 deg. In P1 the loop runs at beta = 1 through the X-OUT switch
+into CCDS, so the crossover is the GBW itself, 9 to 17 MHz; the zero of R3 lies near 10
+MHz and the output pole gm2 / (C_X + C_OUT) above 20 MHz, and P1 reads 82 to 92 deg.
+During RST OTA1 is held in its P1 configuration (design note "Reset held in the clock
+generator"), so RST adds no configuration. The first stage's common-mode loop crosses at
+1.7 to 4.7 MHz with 97 to 122 deg, the switched-capacitor CMFB's at 1.2 to 1.8 MHz with
+97 to 103 deg (cm_loop).
+
+Slew and settling. The tail over CC gives 6.6 V/us differential at typ and 3.7 V/us at
+slow_cold (tail 16.9 uA there). The falling output is pulled by the sink alone, 24 uA
+into CL,eff plus CC, 14.4 pF, 1.7 V/us, so a 0.3 V-per-side step slews for about 180 ns;
+at a P2 crossover of 3.4 MHz at slow_hot, 0.1% takes seven time constants, about 330 ns:
+about 510 ns in all, against 511.5 ns from int1_settle at slow_hot and 491.2 ns at
+slow_cold. OUT returns to its held P1 value within 0.1% of the step 296 to 350 ns into P1,
+575 to 714 ns before P1E opens (p1_margin_ns).
+
+Noise. The top sources run in weak inversion for the interface, so their gm adds to the
+input pair's: white noise reads 18.5 nV/rtHz at typ and 23.1 at slow_hot, above the 15
+nV/rtHz of the plan, and vn_uvrms 8.9 to 11.0 uV against its 15 uV row. The model's SNDR is
+set by this noise: 77.9 dB at typ, the stretch row met.
