@@ -873,7 +873,14 @@ array set int1_sw_plates {
 # horizontal Metal3 lines above the array (p half); the n half mirrors them below
 set int1_sw_lines {VSS AP RP XP JP SP IP OUTP VINP VCM RNP RPP VREFN VREFP VCMI VDD
     P1 P1B P2 P2B P1E P2E RST D}
-set int1_sw_shared {VSS VCM VREFN VREFP VCMI VDD P1 P1B P2 P2B P1E P2E RST}
+set int1_sw_shared {VSS VCM VREFN VREFP VCMI VDD P1 P1B P2 RST}
+
+# the reset-steering nets share the heights of lines that end before the
+# steering row, so that the band keeps its height
+array set int1_sw_host {
+    P2EB P2E XON P1B SUMN P2 ONN D XOS OUTP SUMS OUTP INTS OUTP ONS OUTP
+    XOG VINP XOGB VCM SUMG RNP INTG RPP ONG VREFN ONGB VREFP
+}
 
 proc int1_sw_square {layer x y size} {
     set h [expr {$size / 2.0}]
@@ -897,7 +904,10 @@ proc int1_sw_tap {net half x} {
 }
 
 proc int1_sw_line_y {net half} {
-    global int1_sw_lines int1_sw_band0
+    global int1_sw_lines int1_sw_band0 int1_sw_host
+    if {[info exists int1_sw_host($net)]} {
+        set net $int1_sw_host($net)
+    }
     set k [lsearch $int1_sw_lines $net]
     if {$k < 0} {
         # n half names sit on the p half's line
@@ -918,39 +928,69 @@ proc int1_sw_nname {net} {
     return $net
 }
 
-# metal4 from (x, y) to the net's line, with via3 at both ends
-proc int1_sw_riser {net half x y {width 0.4}} {
+# metal4 from (x, y) to the net's line, with via3 at both ends; toward is
+# the direction of the band from y, by default the half's own
+proc int1_sw_riser {net half x y {width 0.4} {toward {}}} {
+    if {$toward eq ""} {set toward $half}
     set ly [int1_sw_line_y $net $half]
     set h [expr {$width / 2.0}]
-    paint_box metal4 [expr {$x - $h}] $y [expr {$x + $h}] [expr {$ly + $half * 0.4}]
+    paint_box metal4 [expr {$x - $h}] $y [expr {$x + $h}] [expr {$ly + $toward * 0.4}]
     int1_sw_square via3 $x $ly 0.4
     int1_sw_tap $net $half $x
 }
 
 # one switch: generator device centred at (x, yc), terminals a (outer strips),
-# b (inner strips) and g taken up (half 1) or down (half -1) to their lines
-proc int1_sw_switch {name type half x yc w l nf a b g} {
+# b (inner strips) and g taken up (toward 1) or down (toward -1) to their
+# lines in the half
+proc int1_sw_switch {name type half x yc w l nf a b g {toward {}}} {
+    if {$toward eq ""} {set toward $half}
     set pitch [expr {$l + 0.38}]
     set bx [expr {$nf / 2.0 * $pitch + 0.97}]
     set by [expr {$w / 2.0 + 1.05}]
-    place_device sg13g2::sg13_lv_$type $name $x $yc w $w l $l nf $nf guard 1
+    # at l = 0.13 um the generator's separate gate contacts come 0.08 um apart
+    # on metal1, so the fingers' gates are joined by the generator instead
+    set options {}
+    if {$nf > 1 && $l < 0.2} {
+        set options {conn_gates 1}
+    }
+    place_device sg13g2::sg13_lv_$type $name $x $yc w $w l $l nf $nf guard 1 {*}$options
 
-    set ya [expr {$yc + $half * $w / 4.0}]
-    set yb [expr {$yc - $half * $w / 4.0}]
-    set yg [expr {$yc + $half * ($w / 2.0 + 0.22)}]
-    set xl [expr {$x - $bx + 0.3}]
-    set xr [expr {$x + $bx - 0.3}]
-    paint_box metal3 $xl [expr {$ya - 0.2}] $xr [expr {$ya + 0.2}]
-    paint_box metal3 $xl [expr {$yb - 0.2}] $xr [expr {$yb + 0.2}]
-    for {set i 0} {$i <= $nf} {incr i} {
-        set xs [expr {$x + ($i - $nf / 2.0) * $pitch}]
-        set yv [expr {$i % 2 == 0 ? $ya : $yb}]
-        paint_box via2 [expr {$xs - 0.1}] [expr {$yv - 0.2}] [expr {$xs + 0.1}] [expr {$yv + 0.2}]
+    set yg [expr {$yc + $toward * ($w / 2.0 + 0.22)}]
+    set xgr [expr {$x + 0.6}]
+    if {$w < 2.0} {
+        # a 1 um finger has no room for two straps between its stripe ends,
+        # so each stripe gets its own pad at the centre and b rises beside g
+        if {$nf != 1} {
+            error "int1_sw_switch: $name has $nf fingers of $w um"
+        }
+        set ya $yc
+        set yb $yc
+        set xa [expr {$x - 0.6}]
+        set xb [expr {$x + 0.255}]
+        set xgr [expr {$x + 0.9}]
+        int1_sw_square via2 [expr {$x - 0.255}] $yc 0.2
+        int1_sw_square via2 $xb $yc 0.2
+        paint_box metal3 [expr {$x - 0.75}] [expr {$yc - 0.15}] [expr {$x - 0.155}] [expr {$yc + 0.15}]
+        paint_box metal3 [expr {$xb - 0.15}] [expr {$yc - 0.25}] [expr {$xb + 0.15}] [expr {$yc + 0.25}]
+    } else {
+        set ya [expr {$yc + $toward * $w / 4.0}]
+        set yb [expr {$yc - $toward * $w / 4.0}]
+        set xa [expr {$x - 0.6}]
+        set xb $x
+        set xl [expr {$x - $bx + 0.3}]
+        set xr [expr {$x + $bx - 0.3}]
+        paint_box metal3 $xl [expr {$ya - 0.2}] $xr [expr {$ya + 0.2}]
+        paint_box metal3 $xl [expr {$yb - 0.2}] $xr [expr {$yb + 0.2}]
+        for {set i 0} {$i <= $nf} {incr i} {
+            set xs [expr {$x + ($i - $nf / 2.0) * $pitch}]
+            set yv [expr {$i % 2 == 0 ? $ya : $yb}]
+            paint_box via2 [expr {$xs - 0.1}] [expr {$yv - 0.2}] [expr {$xs + 0.1}] [expr {$yv + 0.2}]
+        }
     }
     set xg0 [expr {$x - ($nf - 1) / 2.0 * $pitch}]
     set xg1 [expr {$x + ($nf - 1) / 2.0 * $pitch}]
     paint_box metal3 [expr {min($xg0 - 0.2, $x - 0.75)}] [expr {$yg - 0.15}] \
-        [expr {max($xg1 + 0.2, $x + 0.75)}] [expr {$yg + 0.15}]
+        [expr {max($xg1 + 0.2, $xgr + 0.15)}] [expr {$yg + 0.15}]
     for {set i 0} {$i < $nf} {incr i} {
         set xg [expr {$xg0 + $i * $pitch}]
         int1_sw_square via2 $xg $yg 0.2
@@ -962,21 +1002,23 @@ proc int1_sw_switch {name type half x yc w l nf a b g} {
     }
 
     # terminals up to the lines
-    int1_sw_square via3 [expr {$x - 0.6}] $ya 0.3
-    int1_sw_riser $a $half [expr {$x - 0.6}] $ya 0.3
-    int1_sw_square via3 $x $yb 0.3
-    int1_sw_riser $b $half $x $yb 0.3
-    int1_sw_square via3 [expr {$x + 0.6}] $yg 0.3
-    int1_sw_riser $g $half [expr {$x + 0.6}] $yg 0.3
+    int1_sw_square via3 $xa $ya 0.3
+    int1_sw_riser $a $half $xa $ya 0.3 $toward
+    int1_sw_square via3 $xb $yb 0.3
+    int1_sw_riser $b $half $xb $yb 0.3 $toward
+    int1_sw_square via3 $xgr $yg 0.3
+    int1_sw_riser $g $half $xgr $yg 0.3 $toward
 
-    return [list [expr {$yc - $half * ($by - 0.46)}] $bx $by]
+    return [list [expr {$yc - $toward * ($by - 0.46)}] $bx $by]
 }
 
 # a row of switches hanging below the line band (mirrored for half -1), with
-# a metal1 bulk rail under each well group taken to its line
-proc int1_sw_row {half x0 devices} {
+# a metal1 bulk rail beyond each well group taken to its line at the group's
+# outer end; edge and toward place a row on the far side of the band instead
+proc int1_sw_row {half x0 devices {toward {}} {edge {}}} {
     global int1_sw_band0
-    set top [expr {$int1_sw_band0 - 0.4 - 2.5}]
+    if {$toward eq ""} {set toward $half}
+    if {$edge eq ""} {set edge [expr {$half * ($int1_sw_band0 - 0.4 - 2.5)}]}
     set x $x0
     set groups {}
     foreach dev $devices {
@@ -988,51 +1030,75 @@ proc int1_sw_row {half x0 devices} {
             set x [expr {$x + 3.0}]
         }
         set xc [expr {$x + $bx}]
-        set yc [expr {$half * ($top - $by)}]
+        set yc [expr {$edge - $toward * $by}]
         if {$half < 0} {
             set nname [int1_sw_nname $a]
             set a $nname
             set b [int1_sw_nname $b]
             set g [int1_sw_nname $g]
         }
-        set ring [int1_sw_switch $name $type $half $xc $yc $w $l $nf $a $b $g]
+        set ring [int1_sw_switch $name $type $half $xc $yc $w $l $nf $a $b $g $toward]
         lappend groups [list $type $xc [lindex $ring 0] $by]
         set x [expr {$xc + $bx + 1.2}]
     }
 
     # bulk rails
-    foreach type {nmos pmos} net {VSS VDD} {
+    array set first {}
+    foreach grp $groups {
+        set type [lindex $grp 0]
+        if {![info exists first($type)]} {set first($type) [lindex $grp 1]}
+    }
+    foreach type {nmos pmos} net {VSS VDD} other {pmos nmos} {
         set xs {}
         set bottom 1e9
         foreach grp $groups {
             lassign $grp t xc yring by
             if {$t ne $type} continue
             lappend xs $xc
-            set bottom [expr {min($bottom, $half * $yring)}]
+            set bottom [expr {min($bottom, $toward * $yring)}]
         }
         if {[llength $xs] == 0} continue
         set rail [expr {$bottom - 0.08 - 0.9}]
         foreach grp $groups {
             lassign $grp t xc yring by
             if {$t ne $type} continue
-            paint_box metal1 [expr {$xc - 0.3}] [expr {$half * ($rail + 0.3)}] \
-                [expr {$xc + 0.3}] [expr {$yring + $half * 0.08}]
+            paint_box metal1 [expr {$xc - 0.3}] [expr {$toward * ($rail + 0.3)}] \
+                [expr {$xc + 0.3}] [expr {$yring + $toward * 0.08}]
         }
-        set xa [expr {[lindex $xs 0] - 3.0}]
-        set xb [expr {[lindex $xs end] + 3.0}]
-        if {$type eq "nmos"} {set xend $xa} else {set xend $xb}
-        if {$type eq "nmos"} {
-            set xa2 [expr {[lindex $xs end] + 0.3}]
-            set xb $xa2
+        set left [expr {$type eq "nmos"}]
+        if {[info exists first($other)]} {
+            set left [expr {$first($type) < $first($other)}]
+        }
+        if {$left} {
+            set xa [expr {[lindex $xs 0] - 3.0}]
+            set xb [expr {[lindex $xs end] + 0.3}]
+            set xend $xa
         } else {
             set xa [expr {[lindex $xs 0] - 0.3}]
+            set xb [expr {[lindex $xs end] + 3.0}]
+            set xend $xb
         }
-        paint_box metal1 [expr {$xa - 0.35}] [expr {$half * ($rail - 0.3)}] \
-            [expr {$xb + 0.35}] [expr {$half * ($rail + 0.3)}]
-        int1_sw_stack14 $xend [expr {$half * $rail}]
-        int1_sw_riser $net $half $xend [expr {$half * $rail}] 0.6
+        paint_box metal1 [expr {$xa - 0.35}] [expr {$toward * ($rail - 0.3)}] \
+            [expr {$xb + 0.35}] [expr {$toward * ($rail + 0.3)}]
+        int1_sw_stack14 $xend [expr {$toward * $rail}]
+        int1_sw_riser $net $half $xend [expr {$toward * $rail}] 0.6 $toward
     }
     return $x
+}
+
+# width of a row from x0 to the end that int1_sw_row returns
+proc int1_sw_row_width {devices} {
+    set width 0.0
+    set previous {}
+    foreach dev $devices {
+        lassign $dev name type w l nf
+        if {$previous ne "" && $previous ne $type} {
+            set width [expr {$width + 3.0}]
+        }
+        set width [expr {$width + $nf * ($l + 0.38) + 1.94 + 1.2}]
+        set previous $type
+    }
+    return $width
 }
 
 # a switch row of the p half above the array and its n twin below; returns the row's end
@@ -1250,17 +1316,66 @@ proc draw_int1_sw {} {
 
     # right switches
     set rightp {
-        {xmintp nmos 10 0.13 1 SP IP P2E}
-        {xmsump nmos 10 0.13 1 VCMI SP P1E}
+        {xmintp nmos 10 0.13 1 SP IP INTG}
+        {xmsump nmos 10 0.13 1 VCMI SP SUMG}
         {xmrstp nmos 8 0.5 1 JP IP RST}
-        {xmxonp nmos 10 0.5 2 OUTP XP P1}
-        {xmonnp nmos 9 0.5 4 OUTP JP P2}
-        {xmxopp pmos 10 0.5 2 OUTP XP P1B}
-        {xmonpp pmos 9 0.5 4 OUTP JP P2B}
+        {xmxonp nmos 10 0.5 2 OUTP XP XOG}
+        {xmonnp nmos 9 0.5 4 OUTP JP ONG}
+        {xmxopp pmos 10 0.5 2 OUTP XP XOGB}
+        {xmonpp pmos 9 0.5 4 OUTP JP ONGB}
     }
     set xr0 [expr {$trunkx(IN) + 1.5 + 4.0}]
     set xright [int1_sw_rows $xr0 $rightp]
-    set xmax [expr {$xright + 4.0}]
+
+    # reset steering, one row above the band ending short of the trunks. Its
+    # nmos risers reach down to the vss line, so the nmos group must stand
+    # right of the last lanes, while the pmos risers end above every lane.
+    set steering {
+        {xmg1c pmos 4 0.13 1 VDD XOS RST}
+        {xmg1d pmos 4 0.13 1 XON XOS P1}
+        {xmg4c pmos 4 0.13 1 VDD SUMS RST}
+        {xmg4d pmos 4 0.13 1 SUMN SUMS P1E}
+        {xmg6c pmos 4 0.13 1 VDD INTS RST}
+        {xmg6d pmos 4 0.13 1 INTG INTS P2EB}
+        {xmg7c pmos 4 0.13 1 VDD ONS RST}
+        {xmg7d pmos 4 0.13 1 ONN ONS P2B}
+        {xmg5b pmos 2.5 0.13 1 VDD SUMG SUMN}
+        {xmg2b pmos 2.5 0.13 4 VDD XOG XON}
+        {xmg3b pmos 2.5 0.13 4 VDD XOGB XOG}
+        {xmg8b pmos 2.5 0.13 4 VDD ONGB ONN}
+        {xmg9b pmos 2.5 0.13 4 VDD ONG ONGB}
+        {xmg9a nmos 2 0.13 2 VSS ONG ONGB}
+        {xmg8a nmos 2 0.13 2 VSS ONGB ONN}
+        {xmg3a nmos 2 0.13 2 VSS XOGB XOG}
+        {xmg2a nmos 2 0.13 2 VSS XOG XON}
+        {xmg5a nmos 1 0.13 1 VSS SUMG SUMN}
+        {xmg1a nmos 1 0.13 1 VSS XON P1}
+        {xmg1b nmos 1 0.13 1 VSS XON RST}
+        {xmg4a nmos 1 0.13 1 VSS SUMN P1E}
+        {xmg4b nmos 1 0.13 1 VSS SUMN RST}
+        {xmg6a nmos 1 0.13 1 VSS INTG P2EB}
+        {xmg6b nmos 1 0.13 1 VSS INTG RST}
+        {xmg7a nmos 1 0.13 1 VSS ONN P2B}
+        {xmg7b nmos 1 0.13 1 VSS ONN RST}
+    }
+    set xs0 [expr {$trunkx(IP) - 2.0 - [int1_sw_row_width $steering]}]
+    set edge [expr {[int1_sw_line_y D 1] + 0.4 + 2.5}]
+    int1_sw_row 1 $xs0 $steering -1 $edge
+
+    # steering outputs: a metal4 riser joins the two lines at the right edge
+    set k 0
+    foreach net {INTG SUMG XOG ONG XOGB ONGB} {
+        set x [expr {$xright + 0.5 + 1.0 * $k}]
+        set y1 [int1_sw_line_y $net 1]
+        set y2 [int1_sw_line_y $net -1]
+        paint_box metal4 [expr {$x - 0.25}] [expr {$y2 - 0.4}] [expr {$x + 0.25}] [expr {$y1 + 0.4}]
+        int1_sw_square via3 $x $y1 0.4
+        int1_sw_square via3 $x $y2 0.4
+        int1_sw_tap $net 1 $x
+        int1_sw_tap $net -1 $x
+        incr k
+    }
+    set xmax [expr {$x + 3.0}]
 
     # shared nets: a metal4 riser joins the two lines near the left edge
     set k 0
@@ -1294,7 +1409,7 @@ proc draw_int1_sw {} {
     set k 0
     foreach net $phases {
         set x [expr {$xc(0) + 20.0 * $k}]
-        if {$net ne "P1EB" && $net ne "P2EB"} {
+        if {[lsearch {P1EB P2E} $net] < 0} {
             set ly [int1_sw_line_y $net 1]
             paint_box metal4 [expr {$x - 0.3}] [expr {$ly - 0.4}] [expr {$x + 0.3}] $ytop
             int1_sw_square via3 $x $ly 0.4
@@ -1315,7 +1430,8 @@ proc draw_int1_sw {} {
     paint_box metal3 [expr {$x - 0.5}] [expr {-$ytop}] [expr {$x + 0.5}] [expr {-$ytop + 1.0}]
     set pad(DB) [list [expr {$x - 0.5}] [expr {-$ytop}] [expr {$x + 0.5}] [expr {-$ytop + 1.0}]]
 
-    # lines
+    # lines, checked against other nets at the same height
+    set spans {}
     foreach key [array names int1_sw_taps] {
         lassign [split $key ,] net half
         set xs $int1_sw_taps($key)
@@ -1324,6 +1440,13 @@ proc draw_int1_sw {} {
         if {$xa < 0} {set xa 0.0}
         if {$xb > $xmax} {set xb $xmax}
         set ly [int1_sw_line_y $net $half]
+        foreach other $spans {
+            lassign $other onet oy oa ob
+            if {abs($oy - $ly) < 0.01 && $xa < $ob + 1.0 && $oa < $xb + 1.0} {
+                error "line $net ($xa to $xb at $ly) meets $onet ($oa to $ob)"
+            }
+        }
+        lappend spans [list $net $ly $xa $xb]
         paint_box metal3 $xa [expr {$ly - 0.4}] $xb [expr {$ly + 0.4}]
     }
 
