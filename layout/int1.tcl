@@ -875,10 +875,10 @@ set int1_sw_lines {VSS AP RP XP JP SP IP OUTP VINP VCM RNP RPP VREFN VREFP VCMI 
     P1 P1B P2 P2B P1E P2E RST D}
 set int1_sw_shared {VSS VCM VREFN VREFP VCMI VDD P1 P1B P2 RST}
 
-# the reset-steering nets share the heights of lines that end before the
-# steering row, so that the band keeps its height
+# the reset-steering nets take the heights of lines that stay clear of their
+# spans, so that the band keeps its height
 array set int1_sw_host {
-    P2EB P2E XON P1B SUMN P2 ONN D XOS OUTP SUMS OUTP INTS OUTP ONS OUTP
+    P2EB P2E XON P1B SUMN SP ONN D XOS OUTP SUMS OUTP INTS OUTP ONS OUTP
     XOG VINP XOGB VCM SUMG RNP INTG RPP ONG VREFN ONGB VREFP
 }
 
