@@ -878,7 +878,7 @@ set int1_sw_shared {VSS VCM VREFN VREFP VCMI VDD P1 P1B P2 RST}
 # the reset-steering nets take the heights of lines that stay clear of their
 # spans, so that the band keeps its height
 array set int1_sw_host {
-    P2EB P2E XON P1B SUMN SP ONN D XOS OUTP SUMS OUTP INTS OUTP ONS OUTP
+    P2EB P2E XON P1B SUMN OUTP ONN D XOS IP SUMS IP INTS IP ONS IP
     XOG VINP XOGB VCM SUMG RNP INTG RPP ONG VREFN ONGB VREFP
 }
 
