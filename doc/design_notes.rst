@@ -749,3 +749,76 @@ Cause: the first LVS of the two-stage ota1 counted 31 nets against 30. M33's rin
 tapped on the side away from its source, and the source stripe's track reached nothing.
 Fix: both ring sides of M33 are tapped, the second one on the source stripe's track.
 
+Gate contacts of short multi-finger devices
+-------------------------------------------
+Cause: at l = 0.13 um the kit's generator gives every finger its own gate contact, and
+with two or more fingers their metal1 pads come 0.08 um apart (M1.b, Magic's DRC on a
+trial cell of w = 2 um and nf = 2). The steering inverters of int1_sw are the first
+multi-finger devices at that length.
+Fix: such devices are drawn with the generator's conn_gates, which joins the contacts
+into one bar, since every finger of a device shares its gate.
+
+Steering line beside the floating CINT plate
+--------------------------------------------
+Cause: the reset-steering nets of int1_sw take the heights of band lines that stay clear
+of their spans. SUMN first took SP's height, next to JP's line for about 90 um, which
+put 3.9 fF between SUMN and JP in the extracted int1_sw. SUMN rises when P1E falls, and
+it kicked IP and JP by about 2.5 mV on the p half alone, 0.35 mV across CINT (int1_leak
+at typ, merged extracted leaves).
+Fix: SUMN takes OUTP's height, and the series nodes of the NOR gates, which stay at VDD
+while RST is low, take IP's. JP to SUMN is now 0.65 fF. P2's height is left free, so that
+a P2 line can still reach the right switches.
+
+CINT loss read from coupling in P1
+----------------------------------
+With the merged extracted leaves int1_leak reads cint_loss_mv 1.014 at typ, 1.085 at
+slow_cold, 0.980 at slow_hot and 0.905 at fast_hot (``signoff sim signoff/papsd2.toml
+int1_leak`` on the drawn reset steering), against 0.0041 mV at typ with the schematic
+int1_sw and the extracted ota1 and cmfb. The bench reads the voltage across CINT from
+50 ns after P1 rises to 2 ns before it falls, while OUT and X are still returning from
+w1 to their P1 level (OUTP from 0.808 to 0.639 V between 50 and 200 ns at typ). In the
+extracted int1_sw the floating plates couple to them unequally:
+
+.. list-table::
+   :header-rows: 1
+
+   * - plate
+     - to XP (fF)
+     - to XN (fF)
+     - to OUT of its half (fF)
+     - to AP (fF)
+     - to AN (fF)
+   * - JP
+     - 26.6
+     - 11.9
+     - 14.3
+     - 18.8
+     - 7.9
+   * - JN
+     - 0.8
+     - 23.2
+     - 14.3
+     - 2.6
+     - 4.2
+
+The lane order puts JP's lane beside XN's, and JN has no such neighbour, so the two
+halves take unequal charge and the voltage across CINT moves by 0.94 mV until OUT has
+settled, then by 0.04 mV to the end of P1. Nothing conducts, so IP keeps its charge: w1
+fell by 0.9 and 0.3 mV over the hold clocks, against 5.4 and 2.4 mV with the schematic
+int1_sw. With the 20 wiring capacitors between the CINT plates and X, OUT and the input
+plates taken out of the same netlist (a copy of the typ deck run with ngspice), the bench
+reads -0.064 mV. The row misses until the bench reads after OUT's return in P1 or the
+lanes give both halves the same neighbours; neither has been changed.
+
+Gate faults after the reset steering
+------------------------------------
+With the reset steering the X-OUT PMOS takes XOGB and the J-OUT PMOS ONGB. A J-OUT PMOS
+on P2 is still a slip that its row sees: int1_plate_min reads 0.048 V at typ and 0.018 V
+at fast_hot, and at slow_cold and slow_hot w1 starts the hold at 0.80 and 0.70 V, so
+the bench prints nothing. An X-OUT PMOS on P2 conducts in P1 like the good one, because
+P2 is low there, and xout_ron read 1.142 kOhm at slow_cold, the clean figure. The X-OUT
+fault therefore keeps P1 (xout_ron 91.4, 144.8, 109.0 and 1.2 kOhm at typ, slow_cold,
+slow_hot and fast_hot). fault_cascode_bias puts OTA1's M20 on VBNC: ota1_ac refuses its
+operating point at typ and slow_hot (output common mode 21.7 and 21.9 mV from VCM), so
+the model bench stops before the model runs and sndr gets no value. All figures are from
+``signoff sim signoff/papsd2.toml`` on patched copies with the merged extracted leaves.
