@@ -956,6 +956,7 @@ proc int1_sw_switch {name type half x yc w l nf a b g {toward {}}} {
     place_device sg13g2::sg13_lv_$type $name $x $yc w $w l $l nf $nf guard 1 {*}$options
 
     set yg [expr {$yc + $toward * ($w / 2.0 + 0.22)}]
+    set xa [expr {$x - 0.6}]
     set xgr [expr {$x + 0.6}]
     if {$w < 2.0} {
         # a 1 um finger has no room for two straps between its stripe ends,
@@ -965,7 +966,6 @@ proc int1_sw_switch {name type half x yc w l nf a b g {toward {}}} {
         }
         set ya $yc
         set yb $yc
-        set xa [expr {$x - 0.6}]
         set xb [expr {$x + 0.255}]
         set xgr [expr {$x + 0.9}]
         int1_sw_square via2 [expr {$x - 0.255}] $yc 0.2
@@ -975,7 +975,6 @@ proc int1_sw_switch {name type half x yc w l nf a b g {toward {}}} {
     } else {
         set ya [expr {$yc + $toward * $w / 4.0}]
         set yb [expr {$yc - $toward * $w / 4.0}]
-        set xa [expr {$x - 0.6}]
         set xb $x
         set xl [expr {$x - $bx + 0.3}]
         set xr [expr {$x + $bx - 0.3}]
