@@ -62,7 +62,7 @@ xint2 w1p w1n vrefpb vrefnb vcmb vcmi w2p w2n p1 p1b p1e p1eb p2 p2b p2e p2eb d 
 ccomp1 w2p 0 20f
 ccomp2 w2n 0 20f
 
-.save v(vdd) v(w1p) v(w1n) v(p1) v(p2) v(p2e) v(vinp) v(vinn) v(vcmb) v(vcmi)
+.save v(vdd) v(w1p) v(w1n) v(p1) v(p1e) v(p2) v(p2e) v(vinp) v(vinn) v(vcmb) v(vcmi)
 .save v(xint1.xsw.ap) v(xint1.xsw.an) v(xint1.sp) v(xint1.sn) v(xint1.xp) v(xint1.xn)
 .save v(xint1.xsw.ip) v(xint1.xsw.in) v(xint1.xsw.jp) v(xint1.xsw.jn)
 
@@ -120,12 +120,14 @@ while k < nhold
   let tclock = thold + (k - 0.25)*tclk
   let p1_rise = -1
   let p1_fall = -1
+  let p1e_fall = -1
   let p2e_fall = -1
   let p2e_rise = -1
   let w1_held = 0
   meas tran p2e_fall when v(p2e)=$&half fall=1 td=$&tclock > /dev/null
   meas tran p1_rise when v(p1)=$&half rise=1 td=$&p2e_fall > /dev/null
   meas tran p1_fall when v(p1)=$&half fall=1 td=$&p1_rise > /dev/null
+  meas tran p1e_fall when v(p1e)=$&half fall=1 td=$&p1_rise > /dev/null
   meas tran p2e_rise when v(p2e)=$&half rise=1 td=$&p1_fall > /dev/null
   if p2e_fall < tclock
     let okay = 0
@@ -139,9 +141,15 @@ while k < nhold
   if p2e_rise < p1_fall
     let okay = 0
   end
+  if p1e_fall < p1_rise
+    let okay = 0
+  end
   if okay > 0
-    let t_start = p1_rise + 50n
-    let t_end = p1_fall - 2n
+    * OUT and X take about 0.35 us to return in P1, and the drawn plates couple to them
+    * unequally meanwhile; that charge comes back when they do, so the drift is read after
+    let t_start = p1_rise + 400n
+    * the summing switches open on P1E and kick X, which the drawn plates also see
+    let t_end = p1e_fall - 2n
     let cint_start = 0
     let cint_end = 1
     meas tran cint_start find cint at=$&t_start > /dev/null

@@ -888,8 +888,14 @@ settled, then by 0.04 mV to the end of P1. Nothing conducts, so IP keeps its cha
 fell by 0.9 and 0.3 mV over the hold clocks, against 5.4 and 2.4 mV with the schematic
 int1_sw. With the 20 wiring capacitors between the CINT plates and X, OUT and the input
 plates taken out of the same netlist (a copy of the typ deck run with ngspice), the bench
-reads -0.064 mV. The row misses until the bench reads after OUT's return in P1 or the
-lanes give both halves the same neighbours; neither has been changed.
+reads -0.064 mV. The coupled charge is given back when OUT and X step again in the
+next P2, so it is no loss.
+Fix: int1_leak reads the drift from 400 ns after P1 rises, after OUT's return (at most
+350 ns into P1 in int1_settle), to 2 ns before P1E opens, because the summing switches'
+kick on X reaches the drawn plates too, and scales it to the whole time that CINT floats
+as before. cint_loss_mv then reads 0.010, 0.014, 0.022 and 0.038 mV at typ, slow_cold,
+slow_hot and fast_hot with the merged extracted leaves, and 0.0042 and 0.092 mV at typ
+and fast_hot with the schematic leaves, whose junction areas are the wrappers' estimates.
 
 Gate faults after the reset steering
 ------------------------------------
