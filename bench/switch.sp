@@ -35,6 +35,9 @@ rsump sum_src sp 1e12
 rsumn sum_src sn 1e12
 rxp vcm xp 1e12
 rxn vcm xn 1e12
+* cint's output plates, held only while the reset switch is measured
+rjp outp xdut.jp 1e12
+rjn outn xdut.jn 1e12
 
 * phases and data parked at the rails
 vk1 k1 0 1
@@ -174,14 +177,16 @@ echo "switch jn to outn, out vcm +-0.33 V"
 echo "ron_kohm = $&ron"
 echo "jout_kohm = $&jout_worst"
 
-* reset in the transfer phase: the reset switch and the output switch in series,
-* with the summing and x nodes left floating so the test current takes that path
+* reset: the steering opens cint's switches to s and out while rst is high, so
+* the reset switch is measured alone, from ip to jp with jp held at out
 alter vkrst dc = 1
 alter vkout dc = 0
 alter rsump = 1e12
 alter rsumn = 1e12
 alter rxp = 1e12
 alter rxn = 1e12
+alter rjp = 1
+alter rjn = 1
 alter isp dc = 0
 alter isn dc = 0
 alter ixp dc = 0
@@ -189,11 +194,11 @@ alter ixn dc = 0
 alter ijp dc = 0
 alter ijn dc = 0
 dc vsweep -1 1 0.1
-let ron = vecmax((v(xdut.ip) - v(outp))/5u/1k)
-echo "switch ip to outp through reset and output switches, out 0.3 V to vcm"
+let ron = vecmax((v(xdut.ip) - v(xdut.jp))/5u/1k)
+echo "reset switch ip to jp, jp 0.3 V to vcm"
 echo "ron_kohm = $&ron"
-let ron = vecmax((v(xdut.in) - v(outn))/5u/1k)
-echo "switch in to outn through reset and output switches, out 0.3 V to vcm"
+let ron = vecmax((v(xdut.in) - v(xdut.jn))/5u/1k)
+echo "reset switch in to jn, jn 0.3 V to vcm"
 echo "ron_kohm = $&ron"
 .endc
 .end
