@@ -436,6 +436,37 @@ about 0.08 mV/us over the 10 us hold (summing-node leakage at ff and 85 C, ampli
 the low gain), and the last crossing of the 0.58 mV band comes at 3036 ns. It stays in
 signoff/pending as crossing_fast_hot_low.
 
+With the two-stage OTA1 and the reset steering, the same benches were run again with
+``signoff sim sweeps/crossings.toml bias ota1_ac ota2_loop cmfb switch int2_sign comp clkgen
+int1_settle --corner slow_cold,fast_hot_low,slow_bcs_cold,slow_bcs_hot,fast_wcs_hot,fast_wcs_cold``
+(merged extracted leaves, 2026-12-25, the command that ``make crossings`` runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - result
+   * - slow_cold
+     - every bench met (OTA1 89.7 dB at rest, 88.5 dB at 0.6 V, int1_settle 477.1 ns)
+   * - fast_hot_low
+     - int1_settle 3644.1 ns against 954 (margin_ns -2709.4); every other bench met (OTA1 82.2 and 80.8 dB, stage margin 78.2 mV, output margin 102.2 mV, smallest OTA1 margin 65.0 mV)
+   * - slow_bcs_cold
+     - every bench met (OTA1 89.0 dB, int1_settle 391.4 ns)
+   * - slow_bcs_hot
+     - every bench met (OTA1 83.5 and 82.2 dB, output margin 100.5 mV, stage margin 66.1 mV, int1_settle 369.3 ns)
+   * - fast_wcs_hot
+     - every bench met (OTA1 84.0 dB, int1_settle 422.6 ns)
+   * - fast_wcs_cold
+     - every bench met (OTA1 91.2 dB, int1_settle 392.2 ns)
+
+At fast_hot_low OTA1 is within 1 mV of the step's end 300 ns after P2 rises, and then the
+held output drifts by -0.095 mV/us over the 10 us hold, from the leakage of the off
+switches at ff and 85 C. The band is placed around the value reached at the end of the
+hold, so the last entry comes late; against a line through the drift the step is within
+0.1% at 270.8 ns. With the X-OUT PMOS at L = 1 um the figure read 4375.5 ns, and with the
+reset switch at 2u/2u 4261.0 ns (both schematic), so neither is the leak. It stays in
+signoff/pending as crossing_fast_hot_low.
+
 Cascode bias split by temperature instead of by supply
 -------------------------------------------------------
 Cause: VBPC came from a self-cascode whose long lower device gives a VGS difference that
