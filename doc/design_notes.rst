@@ -1008,3 +1008,50 @@ Noise. The top sources run in weak inversion for the interface, so their gm adds
 input pair's: white noise reads 18.5 nV/rtHz at typ and 23.1 at slow_hot, above the 15
 nV/rtHz of the plan, and vn_uvrms 8.9 to 11.0 uV against its 15 uV row. The model's SNDR is
 set by this noise: 77.9 dB at typ, the stretch row met.
+
+A bias slip that the two-stage OTA1 does not pass to SNDR
+----------------------------------------------------------
+The planted fault fault_cascode_bias is to move the model's sndr below its 70 dB row with
+a slip a designer could make in OTA1 or its bias. The model's SNDR depends on OTA1 only
+through its gain table (rest, 0.3 V and 0.6 V differential output) and its noise. With
+typ's other parameters (tests/cases/model_typ.params, OTA2 at 70/70/69 dB) a flat OTA1
+gain of 50, 45, 40 or 35 dB gives 79.39 dB each time (``tools/run_model.py --params``,
+2026-12-25): a gain that does not change with w1 only moves the loop's pole, and what
+costs SNDR is the gain falling at full swing. With two stages, OTA1's gain falls at 0.6 V
+only once an output device is deep in triode at 0.3 V per side, and every slip that gets
+there first moves OTA1's output common mode past the 20 mV at which ota1_ac refuses its
+operating point, so the model bench stops without an SNDR (a crash, which the faults
+check does not count). Attempts, each a patched copy of the schematic at slow_hot with
+``signoff sim signoff/papsd2.toml BENCH --corner slow_hot --schematic`` (2026-12-25;
+ota1_ac reads 84.0, 83.8 and 82.8 dB on the clean schematic there):
+
+.. list-table::
+   :header-rows: 1
+
+   * - slip
+     - ota1_ac gain at rest, 0.3 V, 0.6 V (dB) and other figures
+     - model sndr (dB)
+   * - the driver replica's current source M20 on VBNC instead of VBN (the planted patch)
+     - operating point refused: output common mode 21.7 mV (typ) and 21.9 mV (slow_hot) from VCM
+     - not run (the bench stops)
+   * - M20 at 8 units instead of 1 (the output stage at about 8 times its current)
+     - 80.5, 80.0, 77.7; output margin 54.3 mV; common mode 17.2 mV from VCM
+     - not run; the gain stays flat
+   * - M20 at 2 and 4 units
+     - 83.9, 83.6, 82.5 and 83.4, 83.0, 81.5
+     - not run
+   * - the replica M18 at L = 2 um (the current sources' length) or one finger
+     - 83.7, 83.3, 82.0 (output margin 83.3 mV) and 83.9, 83.6, 82.4
+     - not run
+   * - the PMOS cascode replica M32 hung from the second tap (DIV2) instead of TAP
+     - 79.5, 79.1, 78.1; stage margin -5.1 mV
+     - 77.48
+   * - M32 hung from the third tap (DIV3)
+     - 58.9, 58.6, 57.7; stage margin -132.9 mV; OTA noise 9.07 uV
+     - 77.96
+
+An earlier session's attempts (the PMOS cascode on the wrong tap, the cascode and sink
+biases swapped, the level-shift resistor shorted, the Miller capacitors smaller, the
+bias cell's cascode outputs from the wrong divider tap, the output sinks at L = 0.13 um, the tail at one unit) likewise left sndr above 70 dB or
+refused the operating point. The patch stays planted as the M20 slip, whose operating point ota1_ac
+refuses, and stands in signoff/pending as a fault that the sndr row does not catch.

@@ -124,3 +124,53 @@ whole drawn int1 extracted.
      - minor
      - Every .sch is its own source with sizing reasons and branch currents beside the devices, and the generators are removed. The kit comes in through $PDK_ROOT.
      - ``make netlists`` from the .sch files alone.
+   * - E1
+     - OTA1's gain was not flat over the w1 swing: at slow_hot the folded cascode read 63.5 dB at rest, 51.0 dB at 0.3 V and 25.7 dB at 0.6 V differential output, and the model gave 60.1 dB SNDR (69.3 at slow_cold, 68.4 at fast_hot), because the charge left after each transfer is a leak that grows with |w1| and is not shaped.
+     - serious
+     - OTA1 is two-stage: a folded-cascode first stage whose outputs swing only w1 over the output stage's gain, and a class-A common-source output stage with Miller compensation and nulling resistors (design notes, "OTA1 two-stage sizing").
+     - ota1_ac's three points as project rows ota1_gain_drop (at most 3 dB) and ota1_gain_600 (at least 50 dB), ota1_output_margin (at least 100 mV at +-0.3 V per side) and the model's sndr at every corner: {E1}
+   * - E2
+     - The model takes its coefficients from the unit counts, while the transistor integrators step by amounts 1 to 3% away, and agree_w2_err measures divergence after one differing decision.
+     - serious
+     - Not made yet: fitted coefficients and agreement by replay are the next step.
+     - Open: agree_w2_err stands in signoff/pending with its reason.
+   * - E3
+     - Planted faults that test nothing asked: fault_loop_order runs the same loop, and fault_cascode_bias was not built.
+     - serious
+     - fault_cascode_bias is built: the driver replica's current source M20 on VBNC instead of VBN, in the schematic and the drawing alike. The loop-order slip that changes the loop (CREF1 charged in P2) is not made yet.
+     - {E3}
+   * - E4
+     - At ff, 85 C, 1.08 V with bcs passives int1 settled in 3036 ns against 954.
+     - minor
+     - Rerun after the two-stage OTA1: OTA1 now settles the step within 1 mV by 300 ns, and the figure is set by the held output's drift over the 10 us hold (leakage of the off switches).
+     - make crossings (design notes, "Crossings of the specification's ranges"): 3644.1 ns, open in signoff/pending as crossing_fast_hot_low with three recorded attempts; every other crossing row met.
+   * - E5
+     - signoff can't judge int1's layout-rule rows, since its command benches must read a netlist and the rule script reads GDS.
+     - tool item
+     - make layout-rules runs tools/layout_rules.py on int1's GDS in make test and fails on any violation.
+     - {E5}
+   * - E6
+     - One mod run takes about 28 CPU minutes against the plan's 10.
+     - minor
+     - Listed after three recorded attempts; the two-stage OTA1 adds no device to the per-clock work beyond its own.
+     - {E6}
+   * - E7
+     - One switched-capacitor CMFB cannot hold both stages: on a first-stage device it is positive feedback through the inverting output stage, and on the output stage alone it leaves the first stage's outputs without a common mode.
+     - serious
+     - Two loops. The switched-capacitor CMFB drives the output sinks M14 and M15 through CMC (CMC up pulls OUT down), with its reference VBCM from a sink replica under two driver fingers. The first stage has a continuous-time loop: a driver replica sets GREF, and two differential pairs hold the driver gates GP and GN at it through the top sources' gate.
+     - cm_loop prints cm_pm_deg for both loops of OTA1 in P2 transfer and P1 unity gain, and for OTA2's CMFB in its two configurations, row cm_pm at least 60 deg: {E7}
+   * - E8
+     - In P1 OTA1 runs at unity feedback into CCDS and the X node through the X-OUT switch, so P1, not P2, sets the output stage's gm, and a residue left at P1E returns in the next transfer.
+     - serious
+     - The output stage carries 24 uA a side and the nulling zero sits near 10 MHz, below the output pole. int1_settle also times OUT's return to within 0.1% of its held P1 value and prints the margin to P1E opening.
+     - ota1_loop judges P1 unity gain with the X-OUT switch and CCDS in the loop (row ota1_pm), and int1_settle prints p1_margin_ns (row int1_p1_settle_margin, at least 0 ns): {E8}
+   * - E9
+     - During RST the phases run and MRST shorts CINT in P2, so OUT drives S, a configuration no loop bench parked in.
+     - serious
+     - int1_sw holds OTA1 in its P1 configuration during RST: the X-OUT and summing switches close with RST and the P2 switches stay open, so RST adds no loop configuration, and the CMFBs keep refreshing.
+     - The switch bench measures the reset switch alone with RST high; ota1_loop's P1 configuration is the reset configuration: {E9}
+   * - E10
+     - The first stage's outputs sit at the output driver's gate level, which moves from about 0.35 V below VDD at slow_hot to about 0.27 V at fast_hot, so the first-stage devices on that rail can leave saturation at fast_hot and at ff with 1.08 V, and the NMOS side at slow_cold.
+     - serious
+     - A level shift (75 kOhm rppd with 2.5 uA) puts each driver gate above its first-stage output, and the PMOS cascode's bias hangs from a fifth of VDD, so the top sources keep 0.19 to 0.21 VDD.
+     - ota1_ac prints stage_cm_v, stage_margin_mv (PMOS side) and stage_nmos_margin_mv at every corner; row ota1_stage_margin at least 50 mV: {E10}
