@@ -8,7 +8,7 @@ CELLS := bias ota1 ota2 cmfb int1_sw int2_sw comp clkgen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: netlists layout merged layout-rules plots sim model flow test unit signoff pending crossings clean
+.PHONY: history netlists layout merged layout-rules plots sim model flow test unit signoff pending crossings clean
 
 netlists: $(NETLISTS) build/netlist/int1_cell.spice
 
@@ -88,6 +88,10 @@ CROSSING_BENCHES := bias ota1_ac ota2_loop cmfb switch int2_sign comp clkgen int
 
 crossings: netlists layout merged
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings -j 2
+
+# int1's step for each decision after D high and after D low, from the same w1
+history: netlists layout merged
+	signoff sim sweeps/history.toml int1_history --corner typ --out build/history
 
 # the real-number model at typ, 2^18 clocks of a 125 mV 50 Hz sine
 model:

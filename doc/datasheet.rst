@@ -47,7 +47,7 @@ Modulator (netlist/papsd2.spice):
      - 524288 Hz clock, rail to rail, about 50% duty cycle
    * - RST
      - input
-     - synchronous reset, high: shorts both integrating capacitors and holds the comparator
+     - synchronous reset, high: shorts both integrating capacitors, holds OTA1 in its P1 (unity-gain) configuration and holds the comparator
    * - DOUT
      - output
      - bit stream, 1 for y = +1, valid from LAT to the next LAT
@@ -104,8 +104,11 @@ Operating conditions
 The sign-off corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot
 (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C). The crossings of supply, temperature
 and passive corners that the design notes record are met except one: ff at 85 C and
-1.08 V with low-resistance passives, where int1 settles in 3036 ns because OTA1's PMOS
-devices run out of headroom at the full swing.
+1.08 V with low-resistance passives, where int1_settle reads 3644 ns against 954. OTA1
+reaches the step within 1 mV by 300 ns there, but the held output drifts by -0.095 mV/us
+over the bench's 10 us hold (leakage of the off switches), and the 0.1% band is placed
+around the value reached at the end of the hold (make crossings of 2026-12-25, extracted
+leaves).
 
 Phase timing
 ------------
@@ -313,8 +316,8 @@ Changes from the published design
 
 PAPSD2 follows "Second-Order Sigma-Delta Modulator in Standard CMOS Technology" in its
 loop (section 2 and Table I), its CDS first integrator with early-opening switches
-(section 3), its folded-cascode OTAs with CMFB, wide-swing cascode bias and
-regenerative latch (section 5), and its 524288 Hz clock at OSR 128.
+(section 3), its folded-cascode OTA (OTA2, and OTA1's first stage) with CMFB, wide-swing
+cascode bias and regenerative latch (section 5), and its 524288 Hz clock at OSR 128.
 
 .. list-table::
    :header-rows: 1
@@ -347,6 +350,14 @@ regenerative latch (section 5), and its 524288 Hz clock at OSR 128.
      - not stated
      - strobed after P1 falls, D held for a whole clock
      - gives the loop equations exactly and most of a clock to decide
+   * - OTA1
+     - single-stage folded cascode
+     - two stages: a folded-cascode first stage (NMOS pair at VCM) with a continuous-time common-mode loop, and a class-A common-source output stage with Miller compensation and nulling resistors, its common mode held by the switched-capacitor CMFB
+     - at 1.08 V the output swings 0.3 V per side about VCM at the w1 peak, which leaves 0.24 V to each side of the stack: a folded cascode must fit four saturated devices there and its gain fell from 63.5 dB at rest to 25.7 dB at 0.6 V differential output (slow_hot), which cost the model 10 dB of SNDR; the output stage needs two devices, and the first stage swings only w1 over the output stage's gain
+   * - reset
+     - integrating capacitors shorted
+     - integrating capacitors shorted, OTA1 held in its P1 configuration while RST is high
+     - otherwise OUT drives the sampling capacitors through the reset switch, a loop configuration with less phase margin that no phase uses
    * - decimator
      - off chip
      - sinc3 by 128, 22-bit, 4096 Hz

@@ -811,6 +811,45 @@ extracted int1_sw shows no direct coupling from D or DB to S or X. The cause is 
 located. In the same deck LAT shows a 0.83 V runt about 0.3 ns wide where RST falls with
 CLK at 4 clocks; D did not change at typ, and no other corner was looked at.
 
+Cause: coupling in the drawn int1_sw from CREF's and CINT's output plates to X, which
+floats in P2. bench/int1_history.sp (``make history``, which runs ``signoff sim
+sweeps/history.toml int1_history --corner typ``, 2026-12-25, extracted leaves) drives int1
+and int2 with the clock generator, sets D by a PWL 18 ns after each clock falls, and reads
+w1 and the summing node 3 ns before P2E opens, for the sequences 0111, 1011, 0110 and 1100
+(1 for D high), which give each step after D high and after D low from start states within
+5 mV of each other. It prints step_hh_mv -141.462, step_lh_mv -144.093, step_hl_mv
+263.551 and step_ll_mv 260.909, so history_high_mv -2.631 and history_low_mv 2.642 mV.
+The product of the previous and the current decision contributes -0.003 mV: the term is
+linear in D, and is not an error at twice the signal frequency.
+
+The extracted int1_sw couples XP to rp by 14.1 fF and to rn by 9.5 fF, XN to rn by 15.5
+fF, and XP and XN to CINT's output plates jp and jn by 23 to 27 fF. In P2 the CREF plates
+move by 0.5 V one way or the other with D, and the CINT plates by the step, while OTA1
+holds X, so the charge comes out of CCDS and the summing node settles at an offset that
+depends on the current decision (+1.22 to +1.36 mV after a D-low step, -0.80 to -1.11 mV
+after a D-high step). w1 as int2 samples it carries the summing node on top of CINT's
+voltage, so a step holds the difference of that offset between this clock and the last:
+2.33 mV of the 2.63 mV (sum_split_mv). The other 0.3 mV reaches CINT's charge, because
+the pair capacitor and the plate capacitance on the summing-side plate still hold the
+previous summing-node voltage when P2E closes.
+
+Ruled out on scratch copies of the deck, each against the -2.631 mV: the references and
+VCM at 1 mOhm instead of 50 Ohm (-2.632 mV), charge left on CREF's plates (they read
+within 0.001 mV when P1E opens in both sequences), CCDS's stored value and OTA1's settling
+in P1 (0.000 and -0.025 mV), and direct coupling of D or DB to S or X (0.15 fF at most).
+With the X couplings to rp and rn moved to VSS in a copy of the merged netlist the figure
+reads +1.639 mV, with those to jp and jn moved too -0.181 mV, and on the leaf schematics
+-0.682 mV. A D edge placed over P1's falling edge adds 0.26 mV, which is the bench's
+timing, not the circuit's.
+
+Fix: none in the circuit, since nothing is left floating with history and the term is
+linear in D. It is a read offset of w1 that depends on y, e(y) with e(low) - e(high) =
+2.33 mV, plus 0.3 mV a clock in y[n] - y[n-1] integrated in int1. Equivalently int1's step
+is a + b y[n] + c y[n-1] with c = +1.32 mV (y = +1 for D high). The model does not carry
+it yet; the fitted coefficients and the replay rows of the next step are where it goes.
+A shield on XP and XN against both rp/rn and jp/jn would remove it, and would also move
+the DAC step by about 1.3% (D-high steps from -141.5 to about -139 mV).
+
 MIM capacitors larger than the generator allows
 -----------------------------------------------
 Cause: the kit's Magic generator for cap_cmim stops at 30 um a side, and C3 and C4 are
