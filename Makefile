@@ -59,18 +59,20 @@ layout-rules: build/layout/int1.gds
 # the curves come from the files that a sign-off run leaves (RUN), named in the datasheet;
 # they need matplotlib (requirements-plots.txt), which CI does not install
 RUN ?= build/signoff/papsd2/spec
-PLOT_CORNER ?= slow_hot
+LOOP_CORNER ?= fast_hot
+SETTLE_CORNER ?= slow_cold
+SPECTRUM_CORNER ?= fast_hot
 
 plots: doc/plots/int1_layout.png
-	$(PYTHON) tools/plot_curves.py loop $(RUN)/ota1_loop/$(PLOT_CORNER)/loop_p2.txt \
-	  $(RUN)/ota1_loop/$(PLOT_CORNER)/loop_p1.txt --output doc/plots/ota1_loop.png \
-	  --title 'OTA1 loop gain in int1, $(PLOT_CORNER), extracted'
-	$(PYTHON) tools/plot_curves.py settle $(RUN)/int1_settle/$(PLOT_CORNER)/settle.txt \
-	  $(RUN)/int1_settle/$(PLOT_CORNER)/settle_marks.txt --output doc/plots/int1_settle.png \
-	  --title 'int1 transfer of a 0.6 V step, $(PLOT_CORNER), extracted'
-	$(PYTHON) tools/plot_curves.py spectrum $(RUN)/model/$(PLOT_CORNER)/model/bits.txt \
+	$(PYTHON) tools/plot_curves.py loop $(RUN)/ota1_loop/$(LOOP_CORNER)/loop_p2.txt \
+	  $(RUN)/ota1_loop/$(LOOP_CORNER)/loop_p1.txt --output doc/plots/ota1_loop.png \
+	  --title 'OTA1 loop gain in int1, $(LOOP_CORNER), extracted'
+	$(PYTHON) tools/plot_curves.py settle $(RUN)/int1_settle/$(SETTLE_CORNER)/settle.txt \
+	  $(RUN)/int1_settle/$(SETTLE_CORNER)/settle_marks.txt --output doc/plots/int1_settle.png \
+	  --title 'int1 transfer of a 0.6 V step, $(SETTLE_CORNER), extracted'
+	$(PYTHON) tools/plot_curves.py spectrum $(RUN)/model/$(SPECTRUM_CORNER)/model/bits.txt \
 	  --output doc/plots/model_spectrum.png \
-	  --title 'model, 50 Hz 125 mV, $(PLOT_CORNER), block-run parameters'
+	  --title 'model, 50 Hz 125 mV, $(SPECTRUM_CORNER), block-run parameters'
 
 doc/plots/int1_layout.png: build/layout/int1.gds tools/plot_layout.py
 	$(PYTHON) tools/plot_layout.py $< $@ --top int1

@@ -145,10 +145,12 @@ holds D until the next LAT, so both DACs read D only in P1.
 Performance
 -----------
 
-Figures are from the sign-off run ``make test`` (.ci/run on a clean clone of 7dbc9ea) of
+Figures are from the sign-off run ``make test`` (.ci/run on a clean clone of 46ab2d4) of
 2026-12-25. ota1, cmfb and int1_sw are simulated extracted from their layout (capacitance
 only, each device's fingers merged into one instance), every other block from its
 schematic. int1_settle is also judged on the whole drawn int1 in its own configuration.
+In that run the agree bench's modulator run at typ ran over its time-out, so the two
+agreement rows have no typ figure from it.
 
 .. list-table::
    :header-rows: 1
@@ -162,17 +164,31 @@ schematic. int1_settle is also judged on the whole drawn int1 in its own configu
      - source
    * - OTA1 DC gain (dB)
      - at least 60
-     - 66.9
-     - 69.2
-     - 63.5
-     - 64.9
+     - 87.2
+     - 89.7
+     - 84.0
+     - 83.6
+     - extracted
+   * - OTA1 gain at 0.6 V differential output (dB)
+     - at least 50 (project)
+     - 86.1
+     - 88.5
+     - 82.8
+     - 82.6
+     - extracted
+   * - OTA1 gain drop, rest to 0.3 V differential (dB)
+     - at most 3 (project)
+     - 0.26
+     - 0.31
+     - 0.28
+     - 0.23
      - extracted
    * - OTA1 phase margin, worst configuration (deg)
      - at least 60
-     - 92.1
-     - 93.9
-     - 93.7
-     - 91.9
+     - 84.8
+     - 87.1
+     - 87.9
+     - 81.4
      - extracted
    * - OTA2 phase margin, worst configuration (deg)
      - at least 60
@@ -183,96 +199,96 @@ schematic. int1_settle is also judged on the whole drawn int1 in its own configu
      - OTA2 schematic
    * - int1 settling, 0.6 V step, to 0.1% (ns)
      - at most 954
-     - (671.7)
-     - 591.7
-     - 741.5
-     - (636.3)
+     - -
+     - 477.1
+     - 425.4
+     - -
      - extracted leaves
    * - the same, whole drawn int1 (ns)
      - at most 954
      - -
-     - 596.7
-     - 754.5
+     - 479.4
+     - 422.2
      - -
      - extracted
    * - int1 residual offset after CDS, mean -+ 3 sigma, 40 seeds (mV)
      - within -+2
      - -
-     - -0.32 to -0.11
-     - 0.06 to 0.44
+     - -0.31 to -0.07
+     - -0.49 to -0.19
      - -
      - extracted leaves
    * - ones-density error at 60 mV DC, 256 clocks
      - at most 0.02
      - 0.0016
-     - 0.0055
-     - 0.0055
+     - 0.0016
+     - 0.0016
      - 0.0016
      - extracted leaves
    * - power (uW)
      - at most 250 at typ
-     - 220.6
-     - (116.5)
-     - (190.1)
-     - (368.8)
+     - 219.6
+     - (123.9)
+     - (193.3)
+     - (359.2)
      - extracted leaves
    * - in-band noise, estimate from .noise plus kT/C (uVrms)
      - at most 15 (stretch)
-     - 6.9
-     - 6.2
-     - 7.7
-     - 7.6
+     - 10.2
+     - 9.3
+     - 11.2
+     - 11.3
      - extracted leaves
    * - output common mode from VCM after start-up (mV)
      - at most 20
      - 1.0
-     - 0.2
-     - 0.5
+     - 1.3
      - 2.4
+     - 2.1
      - extracted leaves
    * - SNDR, 50 Hz, 125 mV (dB)
-     - at least 70
-     - 71.1
-     - 69.3 (open)
-     - 60.1 (open)
-     - 68.4 (open)
+     - at least 70 (76 stretch)
+     - 77.8
+     - 78.5
+     - 77.1
+     - 77.1
      - model
    * - HD3 (dBc)
      -
-     - -71.7
-     - -69.8
-     - -60.3
-     - -68.8
+     - -99.0
+     - -99.9
+     - -98.4
+     - -98.1
      - model
    * - ones-density, model against transistors
      - at most 0.02
+     - (time-out)
+     - 0.0078
      - 0.0039
-     - 0.0000
      - 0.0039
-     - 0.0000
      - model and extracted leaves
    * - w2, model against transistors, 32 clocks after RST (V)
      - at most 0.05 (project)
-     - 0.434 (open)
-     - 0.444 (open)
-     - 0.430 (open)
-     - 0.427 (open)
+     - (time-out)
+     - 0.492 (open)
+     - 0.482 (open)
+     - 0.480 (open)
      - model and extracted leaves
 
 Figures in brackets are at corners that the row does not judge. The model's figures come
-from the model and agree benches of the same sign-off run (7dbc9ea), with the model's
-parameters from block runs at each corner. SNDR misses its row
-at three corners, because OTA1's gain falls to 25.7 dB (slow_hot) to 37.7 dB (fast_hot)
-at 0.6 V differential output and w1 peaks at 0.59 V, so the third harmonic sets it. The
-model also misses the project's w2 agreement row (0.427 to 0.444 V against 0.05 V), because
-int1's step in the transistors depends on the previous decision, which the model does not
-carry.
+from the model and agree benches of the same sign-off run, with the model's parameters from
+block runs at each corner. SNDR is set by noise at every corner: the model's in-band noise
+reads 10.5 to 12.3 uVrms, while OTA1's gain falls by at most 0.31 dB from rest to 0.6 V
+differential output. The model misses the project's w2 agreement row (0.480 to 0.492 V
+against 0.05 V), because int1's transistor step depends on the previous decision through
+the coupling of the drawn CREF and CINT plates to X, which the model does not carry yet
+(design notes).
 
 Power and start-up
 ------------------
 
-The IP draws 182.9 uA from VDD at 1.2 V and 27 C while converting, and 220.6 uW with the
-currents of VREFP, VREFN and VCM (under 1 uA each). The self-biased
+The IP draws 219.6 uW at 1.2 V and 27 C while converting, with the currents of VREFP,
+VREFN and VCM (under 1 uA each). The self-biased
 reference starts within 0.51 us (slow_cold) of the supply reaching its level after 10 us,
 1 ms and 10 ms ramps, a dip to 0 V and a release from its zero-current state, and its
 start-up device then carries under 0.001% of the core current. Every bench holds RST
@@ -282,19 +298,21 @@ Layout
 ------
 
 int1 (OTA1, its CMFB, and the CDS switch and capacitor network) is drawn by
-layout/int1.tcl on the kit's device generators: 724.6 x 483.3 um (0.350 mm2), DRC clean
+layout/int1.tcl on the kit's device generators: 714.7 x 489.7 um (0.350 mm2), DRC clean
 and LVS-matched in the sign-off run. Its capacitors are unit cap_cmim arrays,
 common-centroid between the two halves, ringed by dummy units. OTA1's input pair and
-cascodes are common-centroid with dummies, and the switches sit beside their plates.
+cascodes are common-centroid with dummies, its output stage and Miller capacitors are
+mirrored about the axis, and the switches sit beside their plates.
 The rest of the modulator is not drawn yet.
 
 .. image:: plots/int1_layout.png
    :width: 60%
 
-The curves below come from the same sign-off run at slow_hot (``make plots
+The curves below come from the same sign-off run, each at its worst corner (``make plots
 RUN=build/signoff/papsd2/spec``): OTA1's loop gain in int1 in its two phase
-configurations, int1's transfer of the 0.6 V step with its error against the 0.1% band
-(leaves extracted), and the model's output spectrum with the block runs' parameters.
+configurations at fast_hot, int1's transfer of the 0.6 V step with its error against the
+0.1% band at slow_cold (leaves extracted), and the model's output spectrum at fast_hot with
+the block runs' parameters.
 
 .. image:: plots/ota1_loop.png
    :width: 60%
@@ -367,6 +385,7 @@ Open items
 ----------
 
 signoff/pending lists every figure not yet met with its reason. At this revision of the
-datasheet: SNDR at slow_cold, slow_hot and fast_hot, the w2 agreement row, the int1 layout-rule rows (a
-tool item; the project's own check finds no violation), one mod run's CPU time, and the
-crossing named under operating conditions.
+datasheet: the w2 agreement row, the int1 layout-rule rows (a tool item; the project's own
+check finds no violation), one mod run's CPU time, the crossing named under operating
+conditions, the planted OTA1 bias fault that the SNDR row does not catch, and the
+loop-order fault that changes the loop, which is not made yet.

@@ -1053,9 +1053,9 @@ A bias slip that the two-stage OTA1 does not pass to SNDR
 The planted fault fault_cascode_bias is to move the model's sndr below its 70 dB row with
 a slip a designer could make in OTA1 or its bias. The model's SNDR depends on OTA1 only
 through its gain table (rest, 0.3 V and 0.6 V differential output) and its noise. With
-typ's other parameters (tests/cases/model_typ.params, OTA2 at 70/70/69 dB) a flat OTA1
-gain of 50, 45, 40 or 35 dB gives 79.39 dB each time (``tools/run_model.py --params``,
-2026-12-25): a gain that does not change with w1 only moves the loop's pole, and what
+the parameter set that ``make model`` used before this change (OTA noise 6.9 uV, comparator
+offset 1 mV, CINT loss 0.076 mV a clock) and OTA2 at 70, 70 and 69 dB, a flat OTA1 gain of
+50, 45, 40 or 35 dB gives 79.39 dB each time (``tools/run_model.py --params``, 2026-12-25): a gain that does not change with w1 only moves the loop's pole, and what
 costs SNDR is the gain falling at full swing. With two stages, OTA1's gain falls at 0.6 V
 only once an output device is deep in triode at 0.3 V per side, and every slip that gets
 there first moves OTA1's output common mode past the 20 mV at which ota1_ac refuses its

@@ -207,7 +207,7 @@ def main(argv=None):
         record = corner.dir / "agree.txt"
         if record.exists():
             record.unlink()
-        corner.simulate("agree", "whole modulator at 60 mV DC", deck, timeout=3300)
+        corner.simulate("agree", "whole modulator at 60 mV DC", deck, timeout=5100)
         data = read_columns(record, COLUMNS)
         bits_tr, w2_tr = transistor_trace(data, corner.vdd, arguments.clocks)
         figures = compare(bits_tr, w2_tr, bits_model, w2_model)

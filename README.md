@@ -12,7 +12,7 @@ stored on CCDS in one phase and subtracted in the next.
 ```
              +--------------------- int1 ----------------------+      +----------- int2 -----------+
 VINP/VINN -->| int1_sw: CS 10p, CREF 2p, CCDS 5p, CINT 10p     |  w1  | int2_sw: CS 2p, CREF 1p,   |  w2
-VREFP/VREFN->|   S --CCDS-- X -> ota1 (NMOS in, folded casc.)  |----->|   CINT 4p -> ota2 (PMOS in)|-----> comp --> DOUT
+VREFP/VREFN->|   S --CCDS-- X -> ota1 (folded casc. + class A) |----->|   CINT 4p -> ota2 (PMOS in)|-----> comp --> DOUT
 VCM -------->|   cmfb (switched-capacitor)                     |      |   cmfb                     |   (LAT)   |
              +-------------------------------------------------+      +----------------------------+           |
                  ^ P1 P1E P2 P2E (+ complements)      ^ D/DB (both DACs, in P1) <------------------------------+
@@ -35,47 +35,48 @@ them extracted (capacitance only, with each device's fingers merged into one ins
 `make merged`); the other blocks are simulated from their schematics. signoff labels these
 rows "met on the schematic" because papsd2 is a configuration of kind models, but the three
 leaves in it are the extracted ones. Figures are from the sign-off run `make test` (.ci/run
-on a clean clone of 7dbc9ea, empty HOME) of 2026-12-25, at the four corners of the
-specification, int1_offset over its 40 seeds. That run ended SIGNOFF OPEN on both
-configurations, with every planted fault caught, and took 3047 s on 8 cores with the
-model and agree benches; the run before them (936615c, one other simulation on the
-machine) took 2713 s with the same transistor figures. The schematic column gives the same row
-from `signoff sim signoff/papsd2.toml BENCH --corner typ,slow_cold,slow_hot,fast_hot` of
-2026-12-24 with the same bias (6 seeds for int1_offset), at the corner where the row is
-worst. A dash means the corner is not judged for that row.
+on a clean clone of 46ab2d4, empty HOME) of 2026-12-25, at the four corners of the
+specification, int1_offset over its 40 seeds. OTA1 is two-stage in this run. The agree
+bench's modulator run at typ ran over its 55-minute time-out there, so agree and
+agree_w2_err have no typ figure from it; the rest of that run is the design as it stands.
+The schematic column gives the same row from `signoff sim signoff/papsd2.toml BENCH
+--corner typ,slow_cold,slow_hot,fast_hot --schematic` of 2026-12-25 at the corner where the
+row is worst. A dash means the corner is not judged for that row.
 
 | row | limit | typ | slow_cold | slow_hot | fast_hot | schematic, worst | state |
 |---|---|---|---|---|---|---|---|
-| mod_typ, density error at 60 mV | <= 0.02 | 0.0016 | - | - | - | 0.0016 | met |
-| mod_all, density error at 60 mV | <= 0.02 | 0.0016 | 0.0055 | 0.0055 | 0.0016 | 0.0016 | met |
-| power (uW) | <= 250 | 220.6 | (116.5) | (190.1) | (368.8) | 217.5 (typ, before the bias divider) | met |
-| ota1_gain (dB) | >= 60 | 66.9 | 69.2 | 63.5 | 64.9 | 63.5 | met |
-| ota1_pm, worst of P2 transfer and P1 unity gain (deg) | >= 60 | 92.1 | 93.9 | 93.7 | 91.9 | 92.0 | met |
+| mod_typ, density error at 60 mV | <= 0.02 | 0.0016 | - | - | - | 0.0023 (typ) | met |
+| mod_all, density error at 60 mV | <= 0.02 | 0.0016 | 0.0016 | 0.0016 | 0.0016 | 0.0023 (typ only) | met |
+| power (uW) | <= 250 | 219.6 | (123.9) | (193.3) | (359.2) | 218.4 (typ) | met |
+| ota1_gain (dB) | >= 60 | 87.2 | 89.7 | 84.0 | 83.6 | 83.6 (fast_hot) | met |
+| ota1_pm, worst of P2 transfer and P1 unity gain (deg) | >= 60 | 84.8 | 87.1 | 87.9 | 81.4 | 82.1 | met |
 | ota2_pm, worst of P1 transfer and P2 hold (deg) | >= 60 | 93.9 | 93.6 | 92.5 | 93.9 | 92.5 | met |
-| int1_settle (ns) | <= 954 | (671.7) | 591.7 | 741.5 | (636.3) | 700.0 | met |
-| int1_offset, mean -+ 3 sigma (mV) | +-2 | - | -0.31 to -0.10 | 0.11 to 0.43 | - | 0.47 to 0.65 (slow_hot, 6 seeds) | met |
-| cm_settle (mV) | <= 20 | 1.0 | 0.2 | 0.5 | 2.4 | not run with this bias | met |
+| int1_settle (ns) | <= 954 | - | 477.1 | 425.4 | - | 491.2 (slow_cold) | met |
+| int1_offset, mean -+ 3 sigma (mV) | +-2 | - | -0.31 to -0.07 | -0.49 to -0.19 | - | - | met |
+| cm_settle (mV) | <= 20 | 1.0 | 1.3 | 2.4 | 2.1 | 2.4 | met |
 | bias_start (us) | <= 50 | 0.28 | 0.51 | 0.33 | 0.21 | 0.51 | met |
-| noise, estimate (uVrms, stretch) | <= 15 | 6.9 | 6.2 | 7.7 | 7.6 | 7.7 | met |
-| sndr, model (dB) | >= 70 | 71.1 | 69.3 | 60.1 | 68.4 | - | open (signoff/pending) |
-| agree, ones-density model against transistors | <= 0.02 | 0.0039 | 0.0000 | 0.0039 | 0.0000 | - | met |
+| noise, estimate (uVrms, stretch) | <= 15 | 10.2 | 9.3 | 11.2 | 11.3 | 11.0 | met |
+| sndr, model (dB) | >= 70 | 77.8 | 78.5 | 77.1 | 77.1 | 77.1 (fast_hot) | met |
+| sndr_stretch, model (dB) | >= 76 | 77.8 | 78.5 | 77.1 | 77.1 | 77.1 | met |
+| agree, ones-density model against transistors | <= 0.02 | (time-out) | 0.0078 | 0.0039 | 0.0039 | - | met at three corners, typ in the next run |
 | sinc3_bench / sinc3_reset (failures / unknown outputs) | 0 / 0 | 0 / 0 | | | | - | met |
 | sinc3_setup / sinc3_hold (ns, slow and fast, 5% derate) | >= 0 | 377.35 / 0.122 | | | | - | met |
 | sinc3_route (violations) | 0 | 0 | | | | - | met |
 
 Figures in brackets are printed at corners that the row does not judge. Power at
-fast_hot is the IP's own current at 1.32 V and 85 C on the fast process.
+fast_hot is the IP's own current at 1.32 V and 85 C on the fast process. The model's
+SNDR is set by noise: its in-band noise reads 10.5 to 12.3 uVrms and HD3 -98 to -100 dBc,
+and OTA1's gain falls by at most 0.31 dB from rest to 0.6 V differential output.
 
-Extraction moves int1_settle by +0 to +41 ns (671.7 against 666.5 ns at typ, 591.7
-against 561.5 at slow_cold, 741.5 against 700.0 at slow_hot, 636.3 against 636.0 at
-fast_hot) and shifts int1_offset's mean by about -0.2 mV at slow_cold and -0.3 mV at slow_hot; the OTA
-gains, phase margins and saturation margins move by under 0.1 dB, 0.5 deg and 1 mV.
-int1_settle moves by up to 4% with changes that carry no current, such as dropping
-ota1's shorted dummies (698.3 against 671.7 ns at typ, design notes), so differences of
-that size between these runs are not the circuit's.
+Extraction moves the OTA1 figures little: the gain by under 0.1 dB at every corner, the
+worst phase margin from 82.1 to 81.4 deg (P1 at fast_hot), int1_settle from 491.2 to 477.1
+ns at slow_cold, the noise estimate from 8.9-11.0 to
+9.3-11.3 uVrms, and the model's SNDR by -0.1 to -0.3 dB (77.9 to 77.8 at typ, 78.6 to 78.5 at
+slow_cold, 77.4 to 77.1 at slow_hot, 77.1 to 77.1 at fast_hot). The schematic figures are
+from the single-bench runs named in the design notes, "OTA1 two-stage sizing".
 
-The drawn int1 (signoff/int1.toml, the same run): 724.6 x 483.3 um, DRC clean, LVS match,
-int1_settle on the whole extracted cell with its routing 596.7 ns at slow_cold and 754.5
+The drawn int1 (signoff/int1.toml, the same run): 714.7 x 489.7 um, DRC clean, LVS match,
+int1_settle on the whole extracted cell with its routing 479.4 ns at slow_cold and 422.2
 ns at slow_hot (limit 954). tools/layout_rules.py on its GDS finds no violation of LU.b
 (worst tie distance 5.44 um) or of the wide-metal spacing rules (`make layout-rules`);
 signoff can't judge those rows, which stand in signoff/pending as a tool item.
@@ -84,29 +85,44 @@ signoff can't judge those rows, which stand in signoff/pending as a tool item.
 
 Project rows (same run, extracted leaves):
 
-| row | limit | worst figure | corner |
-|---|---|---|---|
-| phase_gap (ns) | >= 10 | 12.5 | fast_hot |
-| early_open_min / early_open_max (ns) | 5 to 10 | 6.07 / 8.90 | fast_hot / slow_hot |
-| latch_after_p1 / latch_before_p1 (ns) | >= 0 | 6.0 / 18.8 | fast_hot |
-| comp_decide (ns) | <= 500 | 2.29 | slow_cold |
-| comp_offset / comp_hysteresis (mV) | +-30 / +-5 | 1 / -1.6 | fast_hot |
-| int1_settle_margin (ns) | >= 0 | 182.7 | slow_hot |
-| int2_dac_step (V) | -0.2625 to -0.2375 | -0.2485 | slow_hot |
-| int2_input_gain | 0.475 to 0.525 | 0.4979 | slow_hot |
-| cs_path_ron / xout_ron / jout_ron (kOhm) | <= 2.5 / 5 / 0.8 | 1.62 / 1.14 / 0.64 | slow_cold |
-| int1_plate_min / int1_plate_headroom (V) | >= 0.1 | 0.162 / 0.127 | slow_cold / slow_hot |
-| int1_cint_loss (mV a clock) | +-0.1 | 0.072 | slow_cold |
-| ota1_ac / ota1_loop / ota2_loop saturation (mV) | >= 50 | 79.8 / 79.5 / 79.3 | slow_hot |
-| cm_pm (deg) | >= 60 | 68.4 | slow_cold |
-| startup_share (%) | <= 1 | 0.0005 | fast_hot |
-| dout_low / dout_high (% of VDD) | <= 10 / >= 90 | 0.0005 / 99.98 | fast_hot |
-| agree_w2_err (V), model and extracted leaves | <= 0.05 | 0.444, open | slow_cold |
+| row | limit | typ | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|
+| ota1_gain_drop, rest to 0.3 V differential (dB) | <= 3 | 0.26 | 0.31 | 0.28 | 0.23 |
+| ota1_gain_600, at 0.6 V differential (dB) | >= 50 | 86.1 | 88.5 | 82.8 | 82.6 |
+| ota1_output_margin, output stage at +-0.3 V a side (mV) | >= 100 | 185.8 | 150.1 | 104.3 | 221.7 |
+| ota1_stage_margin, first stage on the driver-gate rail (mV) | >= 50 | 119.2 | 108.2 | 73.2 | 114.5 |
+| ota1_ac / ota1_loop saturation, every OTA1 device at rest (mV) | >= 50 | 119.2 / 119.2 | 108.2 / 108.2 | 73.2 / 73.2 | 81.0 / 81.9 |
+| ota2_loop saturation (mV) | >= 50 | 130.9 | 125.6 | 79.3 | 138.4 |
+| cm_pm, every common-mode loop in every configuration (deg) | >= 60 | 65.8 | 65.7 | 66.2 | 66.3 |
+| int1_settle_margin, to int2's sample (ns) | >= 0 | - | 447.0 | 498.9 | - |
+| int1_p1_settle_margin, OUT within 0.1% before P1E (ns) | >= 0 | - | 579.1 | 631.6 | - |
+| phase_gap (ns) | >= 10 | 16.1 | 21.4 | 21.0 | 12.5 |
+| early_open_min / early_open_max (ns) | 5 to 10 | 7.21 / 7.23 | 8.50 / 8.53 | 8.88 / 8.90 | 6.07 / 6.08 |
+| latch_after_p1 / latch_before_p1 (ns) | >= 0 | 8.2 / 23.5 | 12.1 / 30.4 | 11.4 / 30.3 | 6.0 / 18.8 |
+| comp_decide (ns) | <= 500 | 1.16 | 2.29 | 1.94 | 0.74 |
+| comp_offset / comp_hysteresis (mV) | +-30 / +-5 | 0 / 0.4 | 0 / 0.4 | 0 / 0.4 | 1 / -1.6 |
+| int2_dac_step (V) | -0.2625 to -0.2375 | -0.2489 | -0.2491 | -0.2485 | -0.2488 |
+| int2_input_gain | 0.475 to 0.525 | 0.4984 | 0.4986 | 0.4979 | 0.4982 |
+| cs_path_ron / xout_ron / jout_ron (kOhm) | <= 2.5 / 5 / 0.8 | 0.57 / 0.60 / 0.33 | 1.62 / 1.14 / 0.64 | 1.16 / 0.94 / 0.54 | 0.39 / 0.38 / 0.23 |
+| int1_plate_min / int1_plate_headroom (V) | >= 0.1 | 0.238 / 0.219 | 0.164 / 0.207 | 0.197 / 0.155 | 0.200 / 0.295 |
+| int1_cint_loss (mV a clock) | +-0.1 | 0.010 | 0.014 | 0.022 | 0.039 |
+| startup_share (%) | <= 1 | 0.0000 | 0.0000 | 0.0000 | 0.0005 |
+| dout_low / dout_high (% of VDD) | <= 10 / >= 90 | 0.0000 / 99.98 | 0.0000 / 99.99 | 0.0000 / 99.98 | 0.0005 / 99.98 |
+| agree_w2_err (V), model and extracted leaves | <= 0.05 | (time-out) | 0.492 | 0.482 | 0.480 | 
+
+cm_pm's worst loop is OTA2's CMFB in its P2 hold; OTA1's switched-capacitor CMFB reads
+96.6 to 103.3 deg and its first-stage loop 99.8 to 126.7 deg over the corners and both
+phase configurations. agree_w2_err stands open in signoff/pending.
 
 The crossings of the specification's ranges (`make crossings`) are recorded in the design
 notes. One of them misses: at 1.08 V and 85 C on the fast process with the low-resistance
-passives int1 settles in 3036 ns, because OTA1's PMOS stack runs out of headroom at the
-full 0.6 V swing. It stands in signoff/pending with the open items.
+passives int1_settle reads 3644 ns, because the held output drifts by -0.095 mV/us over
+the bench's 10 us hold (leakage of the off switches). It stands in signoff/pending with
+the open items.
+
+The planted faults of papsd2 are caught but one: fault_cascode_bias, a bias slip in OTA1,
+makes ota1_ac refuse its operating point, so the model gives no SNDR, which is no catch
+(signoff/pending and the design notes).
 
 ## Use
 
@@ -120,6 +136,7 @@ full 0.6 V swing. It stands in signoff/pending with the open items.
 | `make plots` | renders doc/plots/int1_layout.png from int1's GDS (tools/plot_layout.py) and the datasheet's curves from a sign-off run's files (tools/plot_curves.py, needs requirements-plots.txt) |
 | `make model` | runs the real-number model (model/papsd2_model.sv, Icarus) for 2^18 clocks with the parameter set tests/cases/model_typ.params and prints its spectrum figures |
 | `make flow` | takes the sinc3 decimator (rtl/sinc3.sv) through the kit's stock OpenROAD flow (flow/run.sh) and prints its slack and violations |
+| `make history` | int1's step for each decision after D high and after D low from the same w1, at typ (bench/int1_history.sp through sweeps/history.toml), outside CI |
 | `make crossings` | each block's shortest bench at the crossings of supply, temperature and passive corners (sweeps/crossings.toml), outside CI |
 
 The project needs `signoff`, the sign-off command installed on the design machines, with
