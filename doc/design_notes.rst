@@ -850,6 +850,14 @@ it yet; the fitted coefficients and the replay rows of the next step are where i
 A shield on XP and XN against both rp/rn and jp/jn would remove it, and would also move
 the DAC step by about 1.3% (D-high steps from -141.5 to about -139 mV).
 
+Its cost in SNDR: a scratch copy of the model (not in the project) with the read offset
+0.2 mV - 1.165 mV y on the w1 that int2 takes, and -0.15 mV (y[n] - y[n-1]) on int1's
+charge, gives 77.67 dB against 77.88 dB without them, and 77.77 dB with both at ten
+times their size, all with tests/cases/model_typ.params for 2^18 clocks
+(``tools/run_model.py --params tests/cases/model_typ.params --spectrum``, 2026-12-25). The
+differences are the spread of changed decision paths, so the term costs no SNDR that
+the model can show.
+
 MIM capacitors larger than the generator allows
 -----------------------------------------------
 Cause: the kit's Magic generator for cap_cmim stops at 30 um a side, and C3 and C4 are
