@@ -145,12 +145,10 @@ holds D until the next LAT, so both DACs read D only in P1.
 Performance
 -----------
 
-Figures are from the sign-off run ``make test`` (.ci/run on a clean clone of 46ab2d4) of
+Figures are from the sign-off run ``make test`` (.ci/run on a clean clone of e3b5beb) of
 2026-12-25. ota1, cmfb and int1_sw are simulated extracted from their layout (capacitance
 only, each device's fingers merged into one instance), every other block from its
 schematic. int1_settle is also judged on the whole drawn int1 in its own configuration.
-In that run the agree bench's modulator run at typ ran over its time-out, so the two
-agreement rows have no typ figure from it.
 
 .. list-table::
    :header-rows: 1
@@ -262,14 +260,14 @@ agreement rows have no typ figure from it.
      - model
    * - ones-density, model against transistors
      - at most 0.02
-     - (time-out)
+     - 0.0039
      - 0.0078
      - 0.0039
      - 0.0039
      - model and extracted leaves
    * - w2, model against transistors, 32 clocks after RST (V)
      - at most 0.05 (project)
-     - (time-out)
+     - 0.432 (open)
      - 0.492 (open)
      - 0.482 (open)
      - 0.480 (open)
@@ -279,7 +277,7 @@ Figures in brackets are at corners that the row does not judge. The model's figu
 from the model and agree benches of the same sign-off run, with the model's parameters from
 block runs at each corner. SNDR is set by noise at every corner: the model's in-band noise
 reads 10.5 to 12.3 uVrms, while OTA1's gain falls by at most 0.31 dB from rest to 0.6 V
-differential output. The model misses the project's w2 agreement row (0.480 to 0.492 V
+differential output. The model misses the project's w2 agreement row (0.432 to 0.492 V
 against 0.05 V), because int1's transistor step depends on the previous decision through
 the coupling of the drawn CREF and CINT plates to X, which the model does not carry yet
 (design notes).

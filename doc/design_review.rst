@@ -7,7 +7,7 @@ second review, D1 to D8 from the review of the first step (the whole circuit at 
 E1 to E10 from the review of the OTA1 change.
 
 Unless a line names another run, figures come from the sign-off run ``make test`` of
-2026-12-25 on a clean clone of 46ab2d4 (the run that the README's results table names), in
+2026-12-25 on a clean clone of e3b5beb (the run that the README's results table names), in
 which ota1, cmfb and int1_sw are simulated extracted (capacitance only, each device's
 fingers merged into one instance) and the other blocks from their schematics. int1's own
 figures come from signoff/int1.toml, on the whole drawn int1 extracted.
@@ -55,7 +55,7 @@ figures come from signoff/int1.toml, on the whole drawn int1 extracted.
      - A comparator timed for the gap before P2 gives a different loop, and the DC density cannot tell.
      - serious
      - LAT rises in the gap after P1 falls, the SR latch holds D until the next LAT, and both DACs use D only in P1, so the comparator has most of a clock to decide.
-     - clkgen prints lat_after_p1_ns and lat_before_p1_ns: 6.0 and 18.8 ns worst (fast_hot), met. The agree bench prints w2_err over the 32 clocks after RST: 0.480 to 0.492 V against its 0.05 V row (density_diff 0.0078 worst, met), because int1's step depends on the previous decision through the coupling of the drawn CREF and CINT plates to X, which the model does not carry (open in signoff/pending; cause in the design notes). The planted strobe in the gap before P1 runs the same loop, since both DACs read D only in P1, and is caught by latch_before_p1 instead (-929.8 ns at typ).
+     - clkgen prints lat_after_p1_ns and lat_before_p1_ns: 6.0 and 18.8 ns worst (fast_hot), met. The agree bench prints w2_err over the 32 clocks after RST: 0.432 to 0.492 V against its 0.05 V row (density_diff 0.0078 worst, met), because int1's step depends on the previous decision through the coupling of the drawn CREF and CINT plates to X, which the model does not carry (open in signoff/pending; cause in the design notes). The planted strobe in the gap before P1 runs the same loop, since both DACs read D only in P1, and is caught by latch_before_p1 instead (-929.8 ns at typ).
    * - R8
      - A start-up shown on one fast ramp can pass a dead reference on a slow ramp.
      - serious
@@ -115,7 +115,7 @@ figures come from signoff/int1.toml, on the whole drawn int1 extracted.
      - The clock generator's slow edges set most of the CPU time, and forced 1 ns breakpoints.
      - serious
      - Delays driven from existing nodes, LAT from a tap of the non-overlap delay, 106 transistors cut to 80. The breakpoints stay, in one include file.
-     - CPU times in the design notes. With the two-stage OTA1 and the drawn leaves merged each mod run took 35 to 40 minutes of wall time beside the other corners' runs, against 10 CPU minutes: not met, listed in signoff/pending. The whole .ci/run of 46ab2d4 took 5180 s against 45 minutes.
+     - CPU times in the design notes. With the two-stage OTA1 and the drawn leaves merged each mod run took 35 to 40 minutes of wall time beside the other corners' runs, against 10 CPU minutes: not met, listed in signoff/pending. The whole .ci/run of e3b5beb took 5391 s against 45 minutes.
    * - D7
      - Each CMFB closes a continuous-time loop through its capacitors, and no bench showed its margin.
      - serious
@@ -155,7 +155,7 @@ figures come from signoff/int1.toml, on the whole drawn int1 extracted.
      - One mod run takes about 28 CPU minutes against the plan's 10.
      - minor
      - Listed after three recorded attempts; the two-stage OTA1 adds no device to the per-clock work beyond its own.
-     - Not met, listed as cpu_mod. In this run each mod run took 35 to 40 minutes beside the other corners' runs, and the agree bench's modulator run at typ ran over its 55-minute time-out; the whole .ci/run took 5180 s.
+     - Not met, listed as cpu_mod. In this run each mod run took 35 to 40 minutes beside the other corners' runs, and the agree bench's modulator run at typ 59.5 CPU minutes, over its former 55-minute time-out (now 85); the whole .ci/run took 5391 s.
    * - E7
      - One switched-capacitor CMFB cannot hold both stages: on a first-stage device it is positive feedback through the inverting output stage, and on the output stage alone it leaves the first stage's outputs without a common mode.
      - serious

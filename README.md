@@ -35,10 +35,13 @@ them extracted (capacitance only, with each device's fingers merged into one ins
 `make merged`); the other blocks are simulated from their schematics. signoff labels these
 rows "met on the schematic" because papsd2 is a configuration of kind models, but the three
 leaves in it are the extracted ones. Figures are from the sign-off run `make test` (.ci/run
-on a clean clone of 46ab2d4, empty HOME) of 2026-12-25, at the four corners of the
-specification, int1_offset over its 40 seeds. OTA1 is two-stage in this run. The agree
-bench's modulator run at typ ran over its 55-minute time-out there, so agree and
-agree_w2_err have no typ figure from it; the rest of that run is the design as it stands.
+on a clean clone of e3b5beb, empty HOME) of 2026-12-25, at the four corners of the
+specification, int1_offset over its 40 seeds, with the two-stage OTA1. That run ended
+SIGNOFF OPEN on both configurations, with every planted fault caught but
+fault_cascode_bias (listed in signoff/pending), and took 5391 s on 8 cores, of which the
+agree bench's modulator run at typ took 59.5 CPU minutes. An earlier run of the same design
+(46ab2d4) gave the same figures, but its agree run at typ stopped at the former 55-minute
+time-out.
 The schematic column gives the same row from `signoff sim signoff/papsd2.toml BENCH
 --corner typ,slow_cold,slow_hot,fast_hot --schematic` of 2026-12-25 at the corner where the
 row is worst. A dash means the corner is not judged for that row.
@@ -58,7 +61,7 @@ row is worst. A dash means the corner is not judged for that row.
 | noise, estimate (uVrms, stretch) | <= 15 | 10.2 | 9.3 | 11.2 | 11.3 | 11.0 | met |
 | sndr, model (dB) | >= 70 | 77.8 | 78.5 | 77.1 | 77.1 | 77.1 (fast_hot) | met |
 | sndr_stretch, model (dB) | >= 76 | 77.8 | 78.5 | 77.1 | 77.1 | 77.1 | met |
-| agree, ones-density model against transistors | <= 0.02 | (time-out) | 0.0078 | 0.0039 | 0.0039 | - | met at three corners, typ in the next run |
+| agree, ones-density model against transistors | <= 0.02 | 0.0039 | 0.0078 | 0.0039 | 0.0039 | - | met |
 | sinc3_bench / sinc3_reset (failures / unknown outputs) | 0 / 0 | 0 / 0 | | | | - | met |
 | sinc3_setup / sinc3_hold (ns, slow and fast, 5% derate) | >= 0 | 377.35 / 0.122 | | | | - | met |
 | sinc3_route (violations) | 0 | 0 | | | | - | met |
@@ -108,7 +111,7 @@ Project rows (same run, extracted leaves):
 | int1_cint_loss (mV a clock) | +-0.1 | 0.010 | 0.014 | 0.022 | 0.039 |
 | startup_share (%) | <= 1 | 0.0000 | 0.0000 | 0.0000 | 0.0005 |
 | dout_low / dout_high (% of VDD) | <= 10 / >= 90 | 0.0000 / 99.98 | 0.0000 / 99.99 | 0.0000 / 99.98 | 0.0005 / 99.98 |
-| agree_w2_err (V), model and extracted leaves | <= 0.05 | (time-out) | 0.492 | 0.482 | 0.480 | 
+| agree_w2_err (V), model and extracted leaves | <= 0.05 | 0.432 | 0.492 | 0.482 | 0.480 |
 
 cm_pm's worst loop is OTA2's CMFB in its P2 hold; OTA1's switched-capacitor CMFB reads
 96.6 to 103.3 deg and its first-stage loop 99.8 to 126.7 deg over the corners and both
