@@ -74,7 +74,7 @@ and OTA1's gain falls by at most 0.31 dB from rest to 0.6 V differential output.
 Extraction moves the OTA1 figures little: the gain by under 0.1 dB at every corner, the
 worst phase margin from 82.1 to 81.4 deg (P1 at fast_hot), int1_settle from 491.2 to 477.1
 ns at slow_cold, the noise estimate from 8.9-11.0 to
-9.3-11.3 uVrms, and the model's SNDR by -0.1 to -0.3 dB (77.9 to 77.8 at typ, 78.6 to 78.5 at
+9.3-11.3 uVrms, and the model's SNDR by 0 to -0.3 dB (77.9 to 77.8 at typ, 78.6 to 78.5 at
 slow_cold, 77.4 to 77.1 at slow_hot, 77.1 to 77.1 at fast_hot). The schematic figures are
 from the single-bench runs named in the design notes, "OTA1 two-stage sizing".
 
