@@ -107,6 +107,10 @@ foreach code 0111 1011 0110 1100
       let sum_read = 10
       meas tran w1_read find w1 at=$&tread > /dev/null
       meas tran sum_read find sum at=$&tread > /dev/null
+      * a failed meas keeps the 10 V preset, which no differential node reaches
+      if (w1_read = 10) | (sum_read = 10)
+        set failed = 1
+      end
       let w1_mv = 1000*w1_read
       let step_mv = 1000*(w1_read - previous)
       let sum_mv = 1000*sum_read
