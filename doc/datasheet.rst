@@ -275,12 +275,18 @@ schematic. int1_settle is also judged on the whole drawn int1 in its own configu
 
 Figures in brackets are at corners that the row does not judge. The model's figures come
 from the model and agree benches of the same sign-off run, with the model's parameters from
-block runs at each corner. SNDR is set by noise at every corner: the model's in-band noise
-reads 10.5 to 12.3 uVrms, while OTA1's gain falls by at most 0.31 dB from rest to 0.6 V
-differential output. The model misses the project's w2 agreement row (0.432 to 0.492 V
-against 0.05 V), because int1's transistor step depends on the previous decision through
-the coupling of the drawn CREF and CINT plates to X, which the model does not carry yet
-(design notes).
+block runs at each corner.
+
+SNDR is set by noise at every corner: the model's in-band noise reads 10.5 to 12.3 uVrms,
+while OTA1's gain falls by at most 0.31 dB from rest to 0.6 V differential output. The
+noise estimate band-limits both CDS samples by the P2 loop. The P1 sample is taken with
+OTA1 in unity gain, at nearly three times the P2 loop's crossing frequency, and is not
+carried. So the noise and SNDR figures above are optimistic. With the P1 sample carried,
+the SNDR stretch row (76 dB) fails at every corner, and the noise stretch row (15 uVrms)
+fails at slow_hot and fast_hot. The model misses the project's w2 agreement row (0.432 to
+0.492 V against 0.05 V), because int1's transistor step depends on the previous decision
+through the coupling of the drawn CREF and CINT plates to X, which the model does not
+carry yet (design notes).
 
 Power and start-up
 ------------------

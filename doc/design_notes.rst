@@ -1054,7 +1054,7 @@ slow_cold. OUT returns to its held P1 value within 0.1% of the step 296 to 350 n
 Noise. The top sources run in weak inversion for the interface, so their gm adds to the
 input pair's: white noise reads 18.5 nV/rtHz at typ and 23.1 at slow_hot, above the 15
 nV/rtHz of the plan, and vn_uvrms 8.9 to 11.0 uV against its 15 uV row. The model's SNDR is
-set by this noise: 77.9 dB at typ, the stretch row met.
+set by this noise: 77.9 dB at typ.
 
 A bias slip that the two-stage OTA1 does not pass to SNDR
 ----------------------------------------------------------

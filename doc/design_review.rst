@@ -4,7 +4,8 @@ Design review
 Each finding of the design reviews has a line below with its failing case, its fix and the
 test or run that covers it. R1 to R11 come from the review of the plan, S1 and S2 from its
 second review, D1 to D8 from the review of the first step (the whole circuit at typ), and
-E1 to E10 from the review of the OTA1 change.
+E1 to E10 from the review of the OTA1 change, and E11 from a later check of its noise
+estimate.
 
 Unless a line names another run, figures come from the sign-off run ``make test`` of
 2026-12-25 on a clean clone of e3b5beb (the run that the README's results table names), in
@@ -130,7 +131,7 @@ figures come from signoff/int1.toml, on the whole drawn int1 extracted.
      - OTA1's gain was not flat over the w1 swing: at slow_hot the folded cascode read 63.5 dB at rest, 51.0 dB at 0.3 V and 25.7 dB at 0.6 V differential output, and the model gave 60.1 dB SNDR (69.3 at slow_cold, 68.4 at fast_hot), because the charge left after each transfer is a leak that grows with the magnitude of w1 and is not shaped.
      - serious
      - OTA1 is two-stage: a folded-cascode first stage whose outputs swing only w1 over the output stage's gain, and a class-A common-source output stage with Miller compensation and nulling resistors (design notes, "OTA1 two-stage sizing").
-     - ota1_ac's three points as project rows ota1_gain_drop (at most 3 dB) and ota1_gain_600 (at least 50 dB), ota1_output_margin (at least 100 mV at +-0.3 V per side) and the model's sndr at every corner: 0.23 to 0.31 dB, 82.6 to 88.5 dB and 104.3 to 221.7 mV, met at every corner. The model's sndr reads 77.8 (typ), 78.5 (slow_cold), 77.1 (slow_hot) and 77.1 dB (fast_hot), met with the stretch row (76 dB); it is set by noise. OTA2's table (50 to 54 dB at rest, 28 to 30 dB at 0.6 V) does not limit it, since int2's errors are shaped.
+     - ota1_ac's three points as project rows ota1_gain_drop (at most 3 dB) and ota1_gain_600 (at least 50 dB), ota1_output_margin (at least 100 mV at +-0.3 V per side) and the model's sndr at every corner: 0.23 to 0.31 dB, 82.6 to 88.5 dB and 104.3 to 221.7 mV, met at every corner. The model's sndr reads 77.8 (typ), 78.5 (slow_cold), 77.1 (slow_hot) and 77.1 dB (fast_hot), met; it is set by noise. OTA2's table (50 to 54 dB at rest, 28 to 30 dB at 0.6 V) does not limit it, since int2's errors are shaped.
    * - E2
      - The model takes its coefficients from the unit counts, while the transistor integrators step by amounts 1 to 3% away, and agree_w2_err measures divergence after one differing decision.
      - serious
@@ -176,3 +177,8 @@ figures come from signoff/int1.toml, on the whole drawn int1 extracted.
      - serious
      - A level shift (75 kOhm rppd with 2.5 uA) puts each driver gate above its first-stage output, and the PMOS cascode's bias hangs from a fifth of VDD, so the top sources keep 0.19 to 0.21 VDD.
      - ota1_ac prints stage_cm_v, stage_margin_mv (PMOS side) and stage_nmos_margin_mv at every corner; row ota1_stage_margin at least 50 mV: stage_cm_v 0.52 V (slow_hot) to 0.79 V (fast_hot); stage_margin_mv 73.2 mV worst (slow_hot) and stage_nmos_margin_mv 95.2 mV worst (slow_hot), met at every corner. At the crossings (make crossings, design notes) the stage margin reads 66.1 mV worst (slow_bcs_hot), met.
+   * - E11
+     - The noise estimate band-limits the P1 CDS sample by the P2 loop, though OTA1 takes it in unity gain.
+     - minor
+     - Stretch claims withdrawn.
+     - Not carried yet. With it both stretch rows fail (datasheet, Performance).

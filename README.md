@@ -58,9 +58,9 @@ row is worst. A dash means the corner is not judged for that row.
 | int1_offset, mean -+ 3 sigma (mV) | +-2 | - | -0.31 to -0.07 | -0.49 to -0.19 | - | - | met |
 | cm_settle (mV) | <= 20 | 1.0 | 1.3 | 2.4 | 2.1 | 2.4 | met |
 | bias_start (us) | <= 50 | 0.28 | 0.51 | 0.33 | 0.21 | 0.51 | met |
-| noise, estimate (uVrms, stretch) | <= 15 | 10.2 | 9.3 | 11.2 | 11.3 | 11.0 | met |
+| noise, estimate (uVrms, stretch) | <= 15 | 10.2 | 9.3 | 11.2 | 11.3 | 11.0 | failing with the P1 sample carried (datasheet) |
 | sndr, model (dB) | >= 70 | 77.8 | 78.5 | 77.1 | 77.1 | 77.1 (fast_hot) | met |
-| sndr_stretch, model (dB) | >= 76 | 77.8 | 78.5 | 77.1 | 77.1 | 77.1 | met |
+| sndr_stretch, model (dB) | >= 76 | 77.8 | 78.5 | 77.1 | 77.1 | 77.1 | failing with the P1 sample carried (datasheet) |
 | agree, ones-density model against transistors | <= 0.02 | 0.0039 | 0.0078 | 0.0039 | 0.0039 | - | met |
 | sinc3_bench / sinc3_reset (failures / unknown outputs) | 0 / 0 | 0 / 0 | | | | - | met |
 | sinc3_setup / sinc3_hold (ns, slow and fast, 5% derate) | >= 0 | 377.35 / 0.122 | | | | - | met |
